@@ -4,16 +4,17 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 
 RTL := $(sort $(wildcard rtl/*.sv))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-FIT_TEMPS := -40,0,27,85,125
 
-.PHONY: all build rtl logic sim test signoff unit pending fit clean
+.PHONY: all build rtl logic layout layout-png sim startup-point crossings test signoff unit pending fit clean
 
 all: build
 
-build: rtl logic
+build: rtl logic layout
 
 # LOGIC FOR D_COSIM
 rtl: build/rtl/mt_ctrl_cosim.vvp
@@ -32,17 +33,53 @@ build/logic/mt_ctrl_synth.v: $(RTL) scripts/synth.tcl
 build/logic/mt_ctrl_synth.spice: build/logic/mt_ctrl_synth.v scripts/logic_spice.tcl
 	tclsh scripts/logic_spice.tcl
 
-# ONE FAST CONVERSION AT 27 C, TYPICAL
+# PTAT CORE LAYOUT
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/mt_ptat_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	    layout/mt_ptat_core.tcl > build/layout/mt_ptat_core.log 2>&1
+	$(PYTHON_EXE) scripts/layout_extblock.py build/layout/mt_ptat_core.gds
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/mt_ptat_core.gds doc/mt_ptat_core_layout.png
+
+# FAST CONVERSIONS AT -40, 27 AND 125 C, TYPICAL
 sim: build
-	signoff sim signoff/makotherm.toml conv_fast --corner tt --at temp=27 | tee build/sim.log
-	@grep -E "conv_fast" build/sim.log | tr ', ' '\n\n' | grep -E "^(mu|reading_c|t_conv_us)=" || { echo "make sim: no conversion figures"; exit 1; }
+	signoff sim signoff/makotherm.toml conv_fast --corner tt | tee build/sim.log
+	@grep -E "conv_fast" build/sim.log | tr ', ' '\n\n' | grep -E "^(mu|reading|err|raw_err|t_conv)_" || { echo "make sim: no conversion figures"; exit 1; }
+
+# ONE START-UP POINT, TYPICAL, -40 C
+startup-point: build
+	signoff sim signoff/makotherm.toml startup --corner tt --at temp=-40 | tee build/startup_point.log
+	@grep -E "startup" build/startup_point.log | tr ', ' '\n\n' | grep -E "^t_start_us=" || { echo "make startup-point: no start-up figure"; exit 1; }
+
+# BLOCK BENCHES AND START-UP AT THE CROSSINGS
+# Run once outside CI. Two corners of one bench must not run side by side, because they share
+# signoff's output folder.
+CROSSINGS_CONFIG := crossings/makotherm_crossings.toml
+CROSSING_RUNS := \
+    comparator:ss_cold_3v0 comparator:ss_cold_3v6 comparator:ff_hot_bcs comparator:ff_hot_wcs comparator:sf_cold comparator:fs_cold \
+    lvlup:ss_cold_3v0 lvlup:ss_cold_3v6 lvlup:ff_hot_bcs lvlup:ff_hot_wcs lvlup:sf_cold lvlup:fs_cold \
+    integrator:ss_cold_3v0 integrator:ss_cold_3v6 integrator:ff_hot_bcs integrator:ff_hot_wcs \
+    bias:ss_cold_3v0 bias:ss_cold_3v6 bias:ff_hot_bcs bias:ff_hot_wcs \
+    startup:ss_cold_3v0 startup:ss_cold_3v6 startup:ff_hot_bcs startup:ff_hot_wcs
+
+crossings: build
+	@mkdir -p build/crossings; status=0; \
+	for run in $(CROSSING_RUNS); do \
+	    bench=$${run%%:*}; corner=$${run#*:}; \
+	    echo "== signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner"; \
+	    signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner | tee build/crossings/$$bench.$$corner.log; \
+	    [ $${PIPESTATUS[0]} = 0 ] || status=1; \
+	done; exit $$status
 
 # CONVERSION CONSTANTS FROM TYPICAL RUNS
 fit: build
-	signoff sim signoff/makotherm.toml conv_fast --corner tt --at temp=$(FIT_TEMPS) || true
+	signoff sim fit/makotherm_fit.toml conv_fit --corner tt
 	tclsh scripts/fit.tcl scripts/conversion_constants.txt \
-	    "signoff sim conv_fast, corner tt, transistors (schematic), at $(FIT_TEMPS) C" \
-	    $$(find build/signoff/makotherm.sim.conv_fast -name conversion.txt | sort)
+	    "signoff sim conv_fit, corner tt, transistors (schematic), at -40, 0, 27, 85 and 125 C" \
+	    $$(find build/signoff/makotherm_fit.sim.conv_fit -name conversion.txt | sort)
 
 # CHECKS
 signoff: build

@@ -1,51 +1,93 @@
-# Command bench: one fast conversion of the whole converter with its logic at the corner's point,
-# and, for the one-point trim, one at 27 C of the same corner and sample. With the argument
-# "supply" the trim is taken at 3.3 V and 27 C, and the corner's point is always run.
+# Command bench: fast conversions of the whole converter with its logic, three ngspice runs side by
+# side at the corner's process, supply and passives. By default they convert at -40, 27 and 125 C,
+# and the one-point trim is the 27 C run. With the argument "supply" they convert at 27 C and 3.0,
+# 3.3 and 3.6 V, and the trim is the 3.3 V run. With "fit" five runs convert at -40, 0, 27, 85 and
+# 125 C and print mu alone, for the fit of the conversion constants.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts mu.tcl]
 source [file join $root scripts whole_circuit.tcl]
 source [file join $root scripts run_ngspice.tcl]
 
 set folder $env(SIGNOFF_DIR)
-set temperature $env(SIGNOFF_TEMP)
-set supply_trim [expr {[lindex $argv 0] eq "supply"}]
-set trim_temperature 27
-set trim_vdd [expr {$supply_trim ? 3.3 : ""}]
+
+# POINTS
+# label, temperature, VDDA ("" keeps the corner's own)
+switch -- [lindex $argv 0] {
+    "" {
+        set points {cold -40 "" room 27 "" hot 125 ""}
+        set trim_label room
+    }
+    supply {
+        set points {low 27 3.0 nominal 27 3.3 high 27 3.6}
+        set trim_label nominal
+    }
+    fit {
+        set points {minus40 -40 "" 0 0 "" 27 27 "" 85 85 "" 125 125 ""}
+        set trim_label ""
+    }
+    default {
+        error "conv_fast.tcl takes no argument, \"supply\" or \"fit\", not [lindex $argv 0]"
+    }
+}
+
+# The -40 C conversions run their junctions without self-heating (selft=0). With it, the kit's
+# thermal network gave NaN at ff_hot -40 C in mid-state and stalled the run, as it does at cold.
+# The two junctions differ by about 16 mK, which is about 0.1 C after the trim.
+set cold_netlist [file join $folder cells_no_self_heating.spice]
+whole::without_self_heating $env(SIGNOFF_NETLIST) $cold_netlist
 
 # RUNS
-set runs [list main $temperature ""]
-if {$supply_trim || abs($temperature - $trim_temperature) > 0.01} {
-    lappend runs trim $trim_temperature $trim_vdd
-}
 set jobs {}
-foreach {label at vdd} $runs {
-    set header [whole::header_at $env(SIGNOFF_HEADER) $at $vdd]
-    set deck [whole::deck [dict create header $header netlist $env(SIGNOFF_NETLIST) \
+foreach {label temperature vdd} $points {
+    set header [whole::header_at $env(SIGNOFF_HEADER) $temperature $vdd]
+    set netlist [expr {$temperature < 0 ? $cold_netlist : $env(SIGNOFF_NETLIST)}]
+    set deck [whole::deck [dict create header $header netlist $netlist \
         stop_us 160 ramp_us 2 release_us 4 saves "v(finished)" control {}]]
     lappend jobs $label [run_ngspice::start [file join $folder $label] $deck]
 }
 set results [dict create]
+set failures {}
 foreach {label job} $jobs {
-    set run_folder [run_ngspice::finish $job]
-    dict set results $label [mu::conversion [mu::read_log [file join $run_folder ctrl_counts.log]]]
+    if {[catch {
+        set run_folder [run_ngspice::finish $job]
+        dict set results $label [mu::conversion [mu::read_log [file join $run_folder ctrl_counts.log]]]
+    } message]} {
+        lappend failures "$label: $message"
+    }
+}
+if {[llength $failures] > 0} {
+    error "conversion failed: [join $failures {; }]"
 }
 
 # FIGURES
-set main [dict get $results main]
-set mu [dict get $main mu]
+# conversion.txt is written before the constants are read, so that a fit can use runs made without them.
 set channel [open [file join $folder conversion.txt] w]
-puts $channel "$temperature $mu"
+foreach {label temperature vdd} $points {
+    puts $channel "$temperature [dict get $results $label mu]"
+    if {$label eq $trim_label} {
+        set trim_temperature $temperature
+    }
+}
 close $channel
-puts [format "mu = %.6f" $mu]
-puts [format "t_conv_us = %.3f" [dict get $main t_conv_us]]
-puts [format "t_first_us = %.3f" [dict get $main t_first_us]]
-
-# The constants come last, so that a fit can read mu from a run made without them.
+if {$trim_label eq ""} {
+    foreach {label temperature vdd} $points {
+        puts [format "mu_%s = %.6f" $label [dict get $results $label mu]]
+    }
+    exit 0
+}
 set constants [mu::load_constants [file join $root scripts conversion_constants.txt]]
-set reading [mu::reading $mu $constants]
-puts [format "reading_c = %.3f" $reading]
-puts [format "raw_err_c = %.3f" [expr {$reading - $temperature}]]
-if {[dict exists $results trim]} {
-    set trim_reading [mu::reading [dict get $results trim mu] $constants]
-    puts [format "err_c = %.3f" [mu::trimmed_error $reading $temperature $trim_reading $trim_temperature]]
+set trim_reading [mu::reading [dict get $results $trim_label mu] $constants]
+foreach {label temperature vdd} $points {
+    set result [dict get $results $label]
+    set mu [dict get $result mu]
+    set reading [mu::reading $mu $constants]
+    puts [format "mu_%s = %.6f" $label $mu]
+    puts [format "reading_%s_c = %.3f" $label $reading]
+    puts [format "raw_err_%s_c = %.3f" $label [expr {$reading - $temperature}]]
+    puts [format "t_conv_%s_us = %.3f" $label [dict get $result t_conv_us]]
+    puts [format "t_first_%s_us = %.3f" $label [dict get $result t_first_us]]
+    if {$label ne $trim_label} {
+        puts [format "err_%s_c = %.3f" $label \
+            [mu::trimmed_error $reading $temperature $trim_reading $trim_temperature]]
+    }
 }

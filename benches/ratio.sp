@@ -1,5 +1,4 @@
 Unit current ratio of the PTAT core over the four DEM states
-.include ../cells/mt_bias.spice
 .include ../cells/mt_ptat_core.spice
 
 .param state=0 cal=0 xcal=0
@@ -9,10 +8,23 @@ Unit current ratio of the PTAT core over the four DEM states
 * The core has its own supply, so its current is the sum of the four units.
 vdd vdda 0 {vdd}
 vcore vcorea 0 {vdd}
-xbias vdda 0 ib1 ib2 ib3 vcp mt_bias
-xib1 ib1 ib1 vdda vdda sg13_hv_pmos w=2u l=8u
-xib2 ib2 ib2 vdda vdda sg13_hv_pmos w=2u l=8u
-xib3 ib3 ib3 vdda vdda sg13_hv_pmos w=2u l=8u
+
+* CASCODE GATE
+* The diode of mt_bias on about 1 uA set by twelve rppd bars, so vcp sits about 0.4 V below the unit
+* gate and follows the corners as in the converter, and the bench holds no block other than the core.
+xmcp vcp vcp vdda vdda sg13_hv_pmos w=3u l=40u
+xrcp1 vcp rcp1 0 rppd w=0.5u l=250u b=0
+xrcp2 rcp1 rcp2 0 rppd w=0.5u l=250u b=0
+xrcp3 rcp2 rcp3 0 rppd w=0.5u l=250u b=0
+xrcp4 rcp3 rcp4 0 rppd w=0.5u l=250u b=0
+xrcp5 rcp4 rcp5 0 rppd w=0.5u l=250u b=0
+xrcp6 rcp5 rcp6 0 rppd w=0.5u l=250u b=0
+xrcp7 rcp6 rcp7 0 rppd w=0.5u l=250u b=0
+xrcp8 rcp7 rcp8 0 rppd w=0.5u l=250u b=0
+xrcp9 rcp8 rcp9 0 rppd w=0.5u l=250u b=0
+xrcp10 rcp9 rcp10 0 rppd w=0.5u l=250u b=0
+xrcp11 rcp10 rcp11 0 rppd w=0.5u l=250u b=0
+xrcp12 rcp11 0 0 rppd w=0.5u l=250u b=0
 
 * DEM LINES
 vs0 s0d 0 {(state == 0 && cal == 0) ? vdd : 0}
@@ -109,7 +121,7 @@ foreach k 0 1 2 3
   let ratio = (itot - isingle)/isingle
   let dvbe_mv = 1e3*drop
   let servo = abs(v(vsingle) - v(vtriple))
-  echo "state $k: gp = $&v(gp) single current = $&isingle servo error = $&servo"
+  echo "state $k: gp = $&v(gp) vcp = $&v(vcp) single current = $&isingle servo error = $&servo"
   if (servo lt 1e-5) and (isingle gt 0.4e-6) and (isingle lt 2.5e-6)
     echo "ratio_s$k = $&ratio"
     echo "dvbe_s{$k}_mv = $&dvbe_mv"

@@ -10,11 +10,11 @@ xbias vdda vss iba ibb ibc vcp mt_bias
 xcore vdda vss gp vcp vsingle vtriple s0 s1 s2 s3 s0b s1b s2b s3b x xb mt_ptat_core
 xstart vdda vss gp vtriple mt_startup
 xota vdda vss vsingle vtriple outa c1a iba sw swb mt_ota
-xcmpa c1a outa mt_comp cw={cwa} cl={cla} rl={rla}
+xcmpa c1a outa vss mt_comp cw={cwa} cl={cla} rl={rla}
 
 * VBE LOOP
 xotb vdda vss vtriple rbe outb c1b ibb sw swb mt_ota
-xcmpb c1b outb mt_comp cw={cwb} cl={clb} rl={rlb}
+xcmpb c1b outb vss mt_comp cw={cwb} cl={clb} rl={rlb}
 xconv vdda vss g rbe vcp ibe mt_vbe_conv
 
 * INTEGRATOR INPUTS

@@ -38,10 +38,4 @@ xrb2 mb qb vss rppd w=1u l=55u b=0  ; as xra1
 * JUNCTIONS
 xqa qa qa vss vss npn13G2 Nx=1  ; single emitter, the kit cell
 xqb qb qb vss vss npn13G2 Nx=1  ; identical to QA
-xc1 single vss cparasitic c=20f
-xc2 triple vss cparasitic c=20f
-xc3 vsingle vss cparasitic c=10f
-xc4 vtriple vss cparasitic c=10f
-xc5 qa vss cparasitic c=10f
-xc6 qb vss cparasitic c=10f
 .ends mt_ptat_core

@@ -78,17 +78,24 @@ proc fit::solve {matrix vector} {
     return $result
 }
 
-# Reads conversion.txt files ("temperature mu") of conv_fast runs.
+# Reads conversion.txt files of conv_fast runs, one "temperature mu" a line.
 proc fit::read_points {files} {
     set points {}
     foreach file $files {
         set channel [open $file r]
-        set line [string trim [read $channel]]
+        set text [read $channel]
         close $channel
-        if {[llength $line] != 2} {
-            error "$file does not hold one temperature and one mu: $line"
+        foreach line [split $text \n] {
+            set line [string trim $line]
+            if {$line eq ""} continue
+            if {[llength $line] != 2} {
+                error "$file: line '$line' is not one temperature and one mu"
+            }
+            lappend points $line
         }
-        lappend points $line
+    }
+    if {[llength $points] == 0} {
+        error "no points in [join $files {, }]"
     }
     return $points
 }

@@ -23,6 +23,21 @@ proc whole::header_at {header_path temperature {vdd ""}} {
     return $text
 }
 
+# Copy of a netlist with self-heating off (selft=0) on every npn13G2 instance, written to out_path.
+proc whole::without_self_heating {netlist_path out_path} {
+    set channel [open $netlist_path r]
+    set text [read $channel]
+    close $channel
+    set count [regsub -all -line -nocase {^(x\S+\s+(?:\S+\s+){4}npn13G2\M.*?)\s*$} $text {\1 selft=0} text]
+    if {$count == 0} {
+        error "the netlist $netlist_path has no npn13G2 instance"
+    }
+    set channel [open $out_path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $count
+}
+
 # Deck text. Options: header (text), netlist (path), stop_us, release_us, saves, control, and
 # optionally ramp_us (supplies ramped from 0 V, default 0 for supplies up at the start),
 # clock (running or held, default running) and reset_edge_ns (RST_N starts high and falls then,

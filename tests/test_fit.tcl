@@ -29,3 +29,12 @@ fails fit_garbled_point {fit::conversion [list {27 0.4} {x 0.3} {125 0.6}]} {not
 fails fit_mu_out_of_range {fit::conversion [list {27 0.4} {-40 1.3} {125 0.6}]} {outside}
 fails fit_singular {fit::conversion [list {27 0.4} {27 0.4} {27 0.4}]} {singular}
 fails fit_file_missing {fit::read_points [list /nonexistent/conversion.txt]} {couldn't open}
+
+# POINTS FROM CONVERSION FILES
+set cases [file join [file dirname [info script]] cases]
+set read [fit::read_points [list $cases/conversion_three.txt]]
+same points_all_lines_read {llength $read} 3
+same points_order_kept {lindex $read 2} {125 0.582}
+same points_two_files {llength [fit::read_points [list $cases/conversion_three.txt $cases/conversion_three.txt]]} 6
+fails points_garbled_line {fit::read_points [list $cases/conversion_garbled.txt]} {not one temperature}
+fails points_none {fit::read_points {}} {no points}

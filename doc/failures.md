@@ -83,3 +83,37 @@ the tree. Figures are from schematic runs at the typical corner unless the entry
   reset, and RST_N low from time 0 has no edge. With the clock held in the start-up bench, every
   output stayed 0, all four units went to the triple side and the PTAT loop saturated (gp at 10 mV).
   RST_N now falls once, 5 ns into the ramp.
+
+## Corners and the drawn core
+
+These were met while closing the rows at the three corners and drawing the PTAT core. Figures come
+from schematic runs with the drawn core extracted, unless the entry says otherwise.
+
+- **Level shifters came up inverted.** The hv pull-downs cannot act until VDDD is near 0.8 V, so
+  during the supply ramp every DEM shifter held the inverse of the logic's reset state (unit 0 on
+  the triple side, units 1 to 3 and x high). All of them flipped together when VDDD crossed about
+  0.7 V, and the exchange and sense switch gates kicked qa and qb to about −0.4 V. The junctions
+  then stalled the start-up run ('timestep too small', NaN in the self-heating) at tt and ss_cold
+  −40 C. Raising trtol back to 1, self-heating off, a 1 Tohm node shunt and itl4 = 50 or 100 were
+  each tried on the same deck and only moved the stall. Each shifter now has two equal 30 fF MIM
+  caps on its latch nodes, one to VDDA and one to VSS, chosen per instance so that it comes up in
+  the reset state (DEM state 0, charging). No shifter flips at the end of the ramp, and start-up
+  runs at all six points with self-heating on and no aid.
+- **Start-up faults no longer caught.** With the DEM state defined from the start, the PTAT loop
+  starts within the 10 us ramp without its start-up circuit at every corner: gp starts low with
+  VDDA, so the units are on from the first microsecond. The planted faults startup_cut and
+  startup_wrong_side therefore leave the row met. They stay in as listed misses (signoff/pending).
+  The start-up circuit is still needed from the zero-current state, which the ramp no longer
+  reaches.
+- **Junction self-heating stalled a cold conversion.** At ff_hot −40 C a conversion stopped in
+  mid-state (47 us, no DEM change near) with NaN in QA's thermal network, the kit's known stall at
+  cold. The −40 C conversions now run both junctions with selft = 0, which moves the cold reading
+  by about 0.1 C after the trim. The 27 and 125 C conversions keep self-heating.
+- **Miller resistor body on node 0.** mt_comp tied the rppd body to the global ground because it had
+  no vss port, which an extracted or LVS netlist does not have. It now has a vss port.
+- **Core DRC, Metal2 area (M2.d).** The kit generator's hv NMOS gate pads (0.28 x 0.29 um of Metal2)
+  were under the 0.144 um² area rule, 32 times. Each pad is now extended outwards over its guard
+  ring.
+- **Core DRC, Metal1 spacing (M1.e).** Metal1 filled between guard-ring rows widened each ring's
+  side, which then sat 0.185 um from the gate-contact Metal1 against 0.22 um. Rows are now joined
+  by short bridges in the column gaps only.
