@@ -14,20 +14,17 @@ Rclk clk_src clk 1k
 * Clock wire to the twelve clock pins. Without it the run stops with a time step too small at
 * node clk in a clock edge.
 Cclk_wire clk vss 20f
-Vrst rst_src 0 PWL(0 0 150n 0 151n {vddd})
+* Reset is released before the first clock edge, so the logic runs from the third edge (110 ns).
+Vrst rst_src 0 PWL(0 0 2n 0 3n {vddd})
 Rrst rst_src rst_n 1k
 Rmode mode vss 1k
 
 * COMPARATOR
-* The discarded state runs as eight periods of one clock high and one low, because every clock
-* of the kit's cells as transistors costs about 25 s of CPU. The counted state then
-* follows the oscillation, low for 16 clocks and high for 13. Every edge sits 20 ns after a
-* rising clock edge.
-Vcmp cmp_src 0 PWL(0n 0 280n 0 281n {vddd} 330n {vddd} 331n 0 380n 0 381n {vddd} 430n {vddd}
-+ 431n 0 480n 0 481n {vddd} 530n {vddd} 531n 0 580n 0 581n {vddd} 630n {vddd} 631n 0 680n 0
-+ 681n {vddd} 730n {vddd} 731n 0 780n 0 781n {vddd} 830n {vddd} 831n 0 880n 0 881n {vddd}
-+ 930n {vddd} 931n 0 980n 0 981n {vddd} 1030n {vddd} 1031n 0 1830n 0 1831n {vddd} 2480n {vddd}
-+ 2481n 0)
+* The first period after reset is measured. It belongs to the discarded DEM state, in which the
+* tick counters and the sequencer's period count run exactly as in a counted state, so no lead-in
+* is needed. Each phase lasts four clocks, the fewest that hold the comparator edge, the two
+* synchroniser flops and the pm edge. Every edge sits 20 ns after a rising clock edge.
+Vcmp cmp_src 0 PWL(0 0 130n 0 131n {vddd} 330n {vddd} 331n 0)
 Rcmp cmp_src cmp 1k
 
 * LOGIC
@@ -72,38 +69,48 @@ set num_threads=1
 save v(vddd) v(pm) i(vvddd)
 save v(xctrl.charge_counter_count_0) v(xctrl.charge_counter_count_1) v(xctrl.charge_counter_count_2) v(xctrl.charge_counter_count_3) v(xctrl.charge_counter_count_4) v(xctrl.charge_counter_count_5) v(xctrl.charge_counter_count_6) v(xctrl.charge_counter_count_7) v(xctrl.charge_counter_count_8)
 save v(xctrl.discharge_counter_count_0) v(xctrl.discharge_counter_count_1) v(xctrl.discharge_counter_count_2) v(xctrl.discharge_counter_count_3) v(xctrl.discharge_counter_count_4) v(xctrl.discharge_counter_count_5) v(xctrl.discharge_counter_count_6) v(xctrl.discharge_counter_count_7) v(xctrl.discharge_counter_count_8)
+save v(xctrl.sequencer_period_0) v(xctrl.sequencer_period_1) v(xctrl.sequencer_period_2)
 
-* Rise 8 of pm opens the first counted state and rise 9 closes its first period. The window is
-* that period moved by three clocks, past the counter restart after the discarded state. The
-* report of a state (restart, 20 result flops clocked once, done) falls outside it and adds well
-* under 1% over a state.
-tran 1n 2.9u
+* Clock k runs from 5 ns + k * 50 ns, 5 ns before its rising edge, where the logic is quiet.
+* Clocks 2 to 9 hold the four charge ticks that end in the pm fall and the four discharge ticks
+* that end in the pm rise and the sequencer step. Clocks 10 to 13 are plain charge ticks 4 to 8.
+tran 1n 706n
 
+* TICKS AND EDGES
 let half = 0.5 * v(vddd)[0]
-let t_open = -1
-let t_close = -1
-meas tran t_open when v(pm)=$&half rise=8
-meas tran t_close when v(pm)=$&half rise=9
-
-* Ticks of that period, read from the counters half a clock after rise 9
 let ticks_c = (v(xctrl.charge_counter_count_0) gt half) + 2*(v(xctrl.charge_counter_count_1) gt half) + 4*(v(xctrl.charge_counter_count_2) gt half) + 8*(v(xctrl.charge_counter_count_3) gt half) + 16*(v(xctrl.charge_counter_count_4) gt half) + 32*(v(xctrl.charge_counter_count_5) gt half) + 64*(v(xctrl.charge_counter_count_6) gt half) + 128*(v(xctrl.charge_counter_count_7) gt half) + 256*(v(xctrl.charge_counter_count_8) gt half)
 let ticks_d = (v(xctrl.discharge_counter_count_0) gt half) + 2*(v(xctrl.discharge_counter_count_1) gt half) + 4*(v(xctrl.discharge_counter_count_2) gt half) + 8*(v(xctrl.discharge_counter_count_3) gt half) + 16*(v(xctrl.discharge_counter_count_4) gt half) + 32*(v(xctrl.discharge_counter_count_5) gt half) + 64*(v(xctrl.discharge_counter_count_6) gt half) + 128*(v(xctrl.discharge_counter_count_7) gt half) + 256*(v(xctrl.discharge_counter_count_8) gt half)
+let periods = (v(xctrl.sequencer_period_0) gt half) + 2*(v(xctrl.sequencer_period_1) gt half) + 4*(v(xctrl.sequencer_period_2) gt half)
+let t_fall = -1
+let t_rise = -1
 let n_charge = -1
 let n_discharge = -1
-if t_open > 0 & t_close > t_open
-  let t_read = t_close + 25n
-  meas tran n_charge find ticks_c at=$&t_read
-  meas tran n_discharge find ticks_d at=$&t_read
-end
-echo "first counted period: $&n_charge charge and $&n_discharge discharge ticks (16 and 13 expected)"
+let n_period = -1
+meas tran t_fall when v(pm)=$&half fall=1
+meas tran t_rise when v(pm)=$&half rise=1
+meas tran n_charge find ticks_c at=704n
+meas tran n_discharge find ticks_d at=704n
+meas tran n_period find periods at=704n
+echo "pm falls at $&t_fall s and rises at $&t_rise s (clocks 5 and 9 expected)"
+echo "$&n_charge charge and $&n_discharge discharge ticks, period count $&n_period (8, 4 and 1 expected)"
 
+* WINDOW CHARGES
+* The bench script weights these by the ticks per period that the whole converter counted in the
+* same bench run. Every tick outside the eight edge clocks costs the mean of ticks 4 to 8, which
+* change two counter bits per tick, as a long count does. Both counters are the same circuit, so a
+* discharge tick is taken at this cost too. The report at the end of a state (restart, 20 result
+* flops clocked once, done) is left out. In a run of two-clock periods it added about 1 pC, 0.6% of
+* a state's charge.
+let q_edges = 1
+let q_plain = 1
 * A logic that miscounts gives no figure
-if n_charge = 16 & n_discharge = 13
-  let t_start = t_open + 150n
-  let t_stop = t_close + 150n
-  meas tran idd_avg avg i(vvddd) from=$&t_start to=$&t_stop
-  let idd_ua = -1e6 * idd_avg
-  echo "window $&t_start to $&t_stop s"
-  echo "idd_vddd_count_ua = $&idd_ua"
+if t_fall > 260n & t_fall < 265n & t_rise > 460n & t_rise < 465n & n_charge = 8 & n_discharge = 4 & n_period = 1
+  meas tran q_edges integ i(vvddd) from=105n to=505n
+  meas tran q_plain integ i(vvddd) from=505n to=705n
+  if q_edges < 0 & q_plain < 0
+    let q_tick = q_plain / 4
+    echo "q_edges_c = $&q_edges"
+    echo "q_tick_c = $&q_tick"
+  end
 end
 .endc

@@ -3,6 +3,8 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts whole_circuit.tcl]
 source [file join $root scripts run_ngspice.tcl]
+source [file join $root scripts mu.tcl]
+source [file join $root scripts logic_supply.tcl]
 
 set folder $env(SIGNOFF_DIR)
 set header_file [open $env(SIGNOFF_HEADER) r]
@@ -41,7 +43,10 @@ set logic_folder [run_ngspice::finish $logic_job]
 # ngspice gives a source's current flowing into its + node, so supply current is its negative.
 set vdda_ua [expr {-1e6 * [run_ngspice::figure $whole_folder vdda_current_a]}]
 set vddd_afe_ua [expr {-1e6 * [run_ngspice::figure $whole_folder vddd_afe_current_a]}]
-set vddd_logic_ua [run_ngspice::figure $logic_folder idd_vddd_count_ua]
+set ticks [logic_supply::ticks_per_period [mu::read_log [file join $whole_folder ctrl_counts.log]]]
+set vddd_logic_ua [logic_supply::current_ua [run_ngspice::figure $logic_folder q_edges_c] \
+    [run_ngspice::figure $logic_folder q_tick_c] $ticks $mu::clock_ns]
+puts [format "ticks_per_period = %.4f" $ticks]
 puts [format "idd_vdda_ua = %.3f" $vdda_ua]
 puts [format "idd_vddd_afe_ua = %.3f" $vddd_afe_ua]
 puts [format "idd_vddd_logic_ua = %.3f" $vddd_logic_ua]

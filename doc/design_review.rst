@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it, and it was read a
 second time later against the specification. Each row is a case that failed on the plan, what we
 changed, and the run that now shows it. R1 to R12 come from the first review and C1 to C3 from the
-second. Figures here come from schematic runs. Those of ota_offset, loop_pm, ratio and the logic's
-supply come from the full `make test` run of 2026-12-21 at 23:10, and the rest are in the README's
-results table with the run that made them.
+second. V1 to V7 come from a review of the first cut, which read every block, bench and script and
+ran a clean clone's CI and single conversions, and S1 to S5 from a review of the plan for corners,
+layout and model, which ran nothing. Figures of R1 to R12 and C1 to C3 come from schematic runs of
+the first cut (the full `make test` run of 2026-12-21 at 23:10). Current figures for every row are
+in the README's results table, with the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -56,9 +58,11 @@ results table with the run that made them.
        own end value passes a dead loop.
      - RST_N is held low, and the bench prints no figure when the loop does not regulate, its current
        is below half the design value or still moving.
-     - startup at -40 and 125 C. With the start-up's injection cut (fault startup_cut) the loop
-       stays dead at tt -40 C with its OTA inputs 609 mV apart, and with the start-up wired to
-       vsingle (fault startup_wrong_side) it is held dead at -40 C. Both fail the row.
+     - startup at -40 and 125 C at every corner. The planted faults startup_cut (injection cut)
+       and startup_wrong_side (start-up on vsingle) were caught in the first cut, because its level
+       shifters came up inverted and left the loop dead. Since the shifters come up in the reset
+       state, the loop starts within the ramp without its start-up circuit, and neither fault
+       fails the row. Both stay in as listed misses (signoff/pending).
    * - R7
      - serious
      - One Miller capacitor for two loops whose feedback factors differ by 2.4 to 8 times left the VBE
@@ -80,8 +84,10 @@ results table with the run that made them.
    * - R10
      - serious
      - The locked limits had no configuration of kind analog for the drawn core.
-     - The core's configuration comes before the core is drawn. Not built yet.
-     - signoff/pending (core_config)
+     - signoff/makotherm_core.toml (kind analog) includes the locked makotherm_core.limits.toml and
+       lists the drawn mt_ptat_core alone.
+     - signoff run on makotherm_core: DRC, LVS and ratio_error on the extracted core, and the
+       layout fault core_steering_via caught by LVS
    * - R11
      - serious
      - Discarding a whole cycle after reset doubled every whole-circuit run.
@@ -117,3 +123,79 @@ results table with the run that made them.
        discarded DEM cycle after a FAULT. The README states that RST_N must be released after both
        supplies are valid and the start-up time has passed.
      - logic_tb, not built yet; startup shows the PTAT loop settled within about 3 us of the end of the ramp at every corner run
+   * - V1
+     - fatal
+     - A whole-circuit conversion cost 10 to 50 CPU minutes and CI 80 to 90 minutes on 8 cores, so a
+       2-core machine would run past CI's 120-minute limit.
+     - `set xtrtol=7` in [spice] init keeps trtol at 7 beside the XSPICE devices, the same tick
+       counts at about 6.5 CPU minutes a conversion. conv_fast converts at -40, 27 and 125 C in one
+       bench run a corner (nine conversions in all), conv_supply does its three supplies in one
+       run, and the second start-up fault is an own test at one point. CI is budgeted at 180 CPU
+       minutes.
+     - CPU table of the named CI run in the README, with its wall time and cores
+   * - V2
+     - serious
+     - The supply bench's logic part took 24 minutes for a 2.9 us window of the logic as transistors.
+     - The logic's VDDD current comes from a shorter window of the synthesised logic as transistors.
+     - supply, its CPU time in the README's table
+   * - V3
+     - serious
+     - loop_pm showed each loop in DEM state 0 with swap 0 only.
+     - loop_pm runs all four DEM states (both junction positions in both swap states) and prints the
+       worst margin of each loop.
+     - loop_pm at every corner and at -40, 27 and 125 C
+   * - V4
+     - minor
+     - mt_comp tied its resistor body to the global node 0.
+     - mt_comp has a vss port.
+     - loop_pm and every whole-circuit bench
+   * - V5
+     - minor
+     - The triple junction runs about 16 mK hotter than the single one, about 0.1 C after trim, and
+       the exchange does not cancel it.
+     - The conversions at 27 and 125 C keep self-heating (selft = 1). Those at -40 C run without it,
+       because the kit's thermal network stalled a run there (doc/failures.md), which moves the
+       cold reading by about 0.1 C. The model must carry it. Not built yet.
+     - conv_fast model_err_*_pct, not built yet (signoff/pending)
+   * - V6
+     - minor
+     - The README's results came from three runs of two trees.
+     - The results table comes from one named CI run of the committed tree.
+     - README
+   * - V7
+     - serious
+     - The counted X differs from the nominal 20·ΔVBE/VBE by 0.16 to 1.3 % over corners.
+     - The integrator bench prints each copy's current as it charges and discharges vc, with the
+       steering, from real loops, for the model's parameters. The model itself is not built yet.
+     - benches/blocks/integrator.sp (doc/crossings.md); conv_fast model_err_*_pct, not built yet
+   * - S1
+     - serious
+     - The first budget left out the supply-trim row's fourth conversion, the fault reruns, the
+       model's samples and the 2-core case.
+     - architecture's budget is a table of measured costs. conv_supply runs three conversions in one
+       run, the second start-up fault is an own test at one start-up point, and each conversion
+       bench's time limit (100 minutes) leaves room for 2 cores.
+     - CPU table of the named CI run in the README
+   * - S2
+     - serious
+     - With mt_bias listed in the core's configuration of kind analog, ratio_error fails outright.
+     - signoff/makotherm_core.toml lists mt_ptat_core alone. The ratio bench makes its own cascode
+       gate (mt_bias's diode on twelve rppd bars).
+     - signoff run on makotherm_core: DRC, LVS and ratio_error on the extracted core
+   * - S3
+     - serious
+     - A unit PMOS of the wrong width is no model fault, and an open bar stops the block runs.
+     - The model fault (RA as one bar) comes with the model. Not built yet.
+     - model_precise, not built yet (signoff/pending fault_model)
+   * - S4
+     - serious
+     - precise_inaccuracy samples the typical corner only.
+     - Two project rows at ss_cold and ff_hot come with model_precise. Not built yet.
+     - model_precise, not built yet (signoff/pending)
+   * - S5
+     - serious
+     - The level shifters' worst case (slow MOS, -40 C, VDDA 3.6 V against VDDD 1.08 V) was in no
+       corner or crossing.
+     - It is a crossing, with sf and fs MOS, and the shifter bench prints both edge delays of both
+       outputs and their difference.
+     - make crossings, doc/crossings.md

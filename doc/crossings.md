@@ -18,7 +18,8 @@ kept outside signoff/ so that CI does not run it.
 - The netlists are schematic (transistors with the estimated wire loads, no layout). They come from
   commit 25ed61e plus the cell changes that were uncommitted in the work tree at that time: mt_comp
   with its vss port, mt_lvlup with its power-up preset and the output inverters sized below, and the
-  start-up bench with its junctions run without self-heating.
+  start-up bench as it was then. The start-up rows were run again later, and the Start-up section
+  says how.
 - The tt rows come from the same benches at the tt corner of signoff/makotherm.toml, which the
   configuration repeats as its corner tt. They are reference figures and not crossings, and
   `make crossings` does not run them.
@@ -170,16 +171,16 @@ itself, so ss_cold_3v0 and ss_cold_3v6 differ only in their passives (bcs agains
 
 | case | t_start_us | drop_final_mv | result |
 |---|---|---|---|
-| ss_cold_3v0 | 0.59 | 22.37 | pass |
-| ss_cold_3v6 | 0.96 | 22.38 | pass |
-| ff_hot_bcs | 1.08 | 39.28 | pass |
-| ff_hot_wcs | 1.99 | 39.31 | pass |
+| ss_cold_3v0 | 0.575 | 22.37 | pass |
+| ss_cold_3v6 | 0.935 | 22.38 | pass |
+| ff_hot_bcs | 1.054 | 39.28 | pass |
+| ff_hot_wcs | 1.884 | 39.31 | pass |
 
-An earlier run, made while the bench still kept the junctions' self-heating, stopped at ss_cold_3v0.
-It ended at 7.06 us, during the ramp, with 'Timestep too small' in QB after the kit's temperature
-limiting function received NaN, so it gave no figure. The same deck ran through with hbt_typ, and it
-ran with selft=0 at 0.59 us. The bench now runs its junctions without self-heating, and the table
-above comes from that bench.
+These four runs were repeated on Tue Dec 22 04:41 UTC 2026 on the committed tree (2002c60), with
+the drawn core extracted and the junctions' self-heating on. They replace the first set, which ran
+before the level shifters had their power-up preset. In that set ss_cold_3v0 stopped at 7.06 us in
+the ramp ('Timestep too small' in QB after NaN in the kit's temperature limiting function), and
+the others ran with the junctions' self-heating off. doc/failures.md has the cause.
 
 ## CPU time
 
