@@ -117,3 +117,16 @@ from schematic runs with the drawn core extracted, unless the entry says otherwi
 - **Core DRC, Metal1 spacing (M1.e).** Metal1 filled between guard-ring rows widened each ring's
   side, which then sat 0.185 um from the gate-contact Metal1 against 0.22 um. Rows are now joined
   by short bridges in the column gaps only.
+- **Level-shifter skew from the preset caps.** The 30 fF caps on the latch nodes slowed their rise
+  through the weak pull-ups, so each output rose 0.9 to 1.4 ns sooner than it fell, and four
+  crossings and tt missed the 1 ns pairing. The output inverters now trip low (NMOS 2 um, PMOS
+  1 um, the same total width), which leaves −0.75 to +0.23 ns over the crossings.
+- **Stale weights in the logic's supply window.** The first window assumed 16 charge and 13 discharge
+  ticks a period, but the converter at tt counts about 21.2 and 18.0. The deck now prints the charge
+  of its edge clocks and of one plain tick, and the bench weights them by the ticks per period that
+  the whole converter counted in the same bench run.
+- **Cheap ticks read low.** Taking ticks 0 to 2 as the cost of a tick read 3 to 4 % low, because a
+  tick's charge grows with the counter bits that change (475 fC for 0 to 1, 572 fC for 7 to 8). The
+  plain ticks are now 4 to 8, two bit changes a tick as in a long count.
+- **Averages over short windows.** `meas avg` read 1.3 % off over 100 ns, where a sum of `meas integ`
+  between quiet points 5 ns before a rising edge did not. Every window charge is now an integral.
