@@ -12,7 +12,8 @@ kept outside signoff/ so that CI does not run it.
 - Every crossing ran once, through the commands of the `crossings` make target: 24 runs of
   `signoff sim crossings/makotherm_crossings.toml BENCH --corner NAME`, one at a time, on
   Tue Dec 22 04:23 UTC 2026 (`date`). The same set was run a second time with each run timed, and
-  every figure came out the same.
+  every figure came out the same. The comparator's seven runs were repeated at 05:49 UTC after its
+  bench took vc from mt_integrator, and the start-up's four at 04:41 UTC on the drawn core.
 - After that run, the integrator bench's static DEM lines were changed from plain 1 kohm resistors
   to rppd, and its five runs were repeated with the same figures.
 - The netlists are schematic (transistors with the estimated wire loads, no layout). They come from
@@ -42,7 +43,7 @@ pull-downs are driven from 1.08 V.
 
 | bench | block | drive | load | figures |
 |---|---|---|---|---|
-| comparator | mt_comparator, biased by mt_bias | 1.2 uA into the integrator's cap_cmim and its 15 fF wire. vc starts at 0.5 V, rises to about 2.1 V and falls back. | mt_lvldn and the 10 fF route of cmph as in mt_afe, with an sg13g2_buf_1 standing for the synchroniser's input | vth_high_v, vth_low_v, hysteresis_v, delay_rise_ns, delay_fall_ns, delay_rise_vddd_ns, delay_fall_vddd_ns, idd_ua |
+| comparator | mt_comparator, biased by an mt_bias of its own | mt_integrator on its own capacitor, biased by the running loops (ref_loops in DEM state 0, ibe from a second mt_vbe_conv) and steered by PM through an sg13g2_buf_1 and mt_lvlup. vc starts near 0 V, charges from 0.2 to 4.2 us and then discharges. | mt_lvldn and the 10 fF route of cmph as in mt_afe, with an sg13g2_buf_1 standing for the synchroniser's input | vth_high_v, vth_low_v, hysteresis_v, delay_rise_ns, delay_fall_ns, delay_rise_vddd_ns, delay_fall_vddd_ns, idd_ua |
 | lvlup | mt_lvlup, preset as the PM shifter | sg13g2_buf_1 on VDDD | the four steering-switch gates of mt_integrator (channels at 1.3 V) and 10 fF on each output | delay_{out,outb}_{rise,fall}_ns, skew_outb_ns, skew_out_ns |
 | integrator | mt_integrator | gp and vcp from ref_loops in DEM state 0, ibe from a second mt_vbe_conv on the loop's gate g, and int and intb from mt_lvlup behind an sg13g2_buf_1 | vc held by a source | i_charge_ua, i_discharge_ua, current_ratio, the held figures, and the copies' headroom |
 | bias | mt_bias | VDDA swept from 2.95 to 3.65 V | each output into the 2/8 um PMOS diode that takes it in mt_ota or mt_comparator | ib_*_{3v0,3v3,3v6}_ua, slope_*_pct_per_v, vcp_*_v |
@@ -86,18 +87,25 @@ Every case passes after the level-shifter change described below.
 
 | case | vth_high_v | vth_low_v | hysteresis_v | delay_rise_ns | delay_fall_ns | delay_rise_vddd_ns | delay_fall_vddd_ns | idd_ua | result |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_3v0 | 1.492 | 1.092 | 0.400 | 24.2 | 35.2 | 24.3 | 35.8 | 4.14 | pass |
-| ss_cold_3v6 | 1.632 | 1.117 | 0.514 | 25.1 | 35.8 | 25.1 | 36.4 | 4.95 | pass |
-| ff_hot_bcs | 1.343 | 0.908 | 0.435 | 29.1 | 36.7 | 29.1 | 37.1 | 4.62 | pass |
-| ff_hot_wcs | 1.310 | 0.868 | 0.442 | 35.3 | 45.0 | 35.4 | 45.5 | 3.88 | pass |
-| sf_cold | 1.400 | 0.992 | 0.408 | 26.0 | 37.7 | 26.1 | 38.1 | 3.99 | pass |
-| fs_cold | 1.471 | 1.053 | 0.418 | 25.6 | 37.8 | 25.7 | 38.3 | 4.03 | pass |
-| tt (reference) | 1.494 | 1.020 | 0.474 | 28.2 | 38.6 | 28.2 | 38.9 | 4.57 | pass |
+| ss_cold_3v0 | 1.492 | 1.092 | 0.400 | 26.8 | 33.8 | 26.9 | 34.4 | 3.80 | pass |
+| ss_cold_3v6 | 1.632 | 1.118 | 0.514 | 30.9 | 35.1 | 30.9 | 35.7 | 4.58 | pass |
+| ff_hot_bcs | 1.343 | 0.908 | 0.435 | 26.9 | 37.8 | 27.0 | 38.2 | 3.99 | pass |
+| ff_hot_wcs | 1.310 | 0.868 | 0.442 | 35.1 | 48.4 | 35.2 | 48.8 | 3.58 | pass |
+| sf_cold | 1.400 | 0.992 | 0.408 | 30.0 | 36.9 | 30.0 | 37.3 | 3.66 | pass |
+| fs_cold | 1.471 | 1.053 | 0.418 | 29.9 | 37.0 | 30.0 | 37.5 | 3.73 | pass |
+| tt (reference) | 1.494 | 1.020 | 0.474 | 30.0 | 38.6 | 30.1 | 38.9 | 4.28 | pass |
 
-The slowest edge is the fall at ff_hot_wcs (45.0 ns), where the bias current is lowest (0.80 uA at
-3.0 V). The hysteresis is 500 kohm times a current from the resistor reference, so it follows VDDA
-by about 0.19 V/V. At 3.0 V it is 0.40 to 0.44 V, and at ss_cold_3v0 it sits on the lower edge of
-the range. That shortens the period in proportion, which conv_fast checks at the signoff corners.
+These runs were made on Tue Dec 22 05:49 UTC 2026, after the bench was changed to take vc from
+mt_integrator. The first set charged the capacitor from an ideal 1.2 uA source, which stood in for
+the integrator. Its thresholds were the same to 1 mV, and its delays differed from these by −5.8 to
++2.2 ns (rise) and −3.4 to +1.4 ns (fall). idd_ua is now the mean over 9.5 us, which holds a
+longer charge than before.
+
+The slowest edge is the fall at ff_hot_wcs (48.4 ns, 1.6 ns inside the 50 ns budget), where the
+bias current is lowest (0.80 uA at 3.0 V) and the I_BE copy gives the slowest discharge. The
+hysteresis is 500 kohm times a current from the resistor reference, so it follows VDDA by about
+0.19 V/V. At 3.0 V it is 0.40 to 0.44 V, and at ss_cold_3v0 it sits on the lower edge of the range.
+That shortens the period in proportion, which conv_fast checks at the signoff corners.
 
 ### mt_lvlup
 
@@ -188,7 +196,7 @@ Measured in the timed repeat of the set, on one thread a run.
 
 | bench | runs | CPU seconds |
 |---|---|---|
-| comparator | 6 | 17 |
+| comparator | 6 | 17 (ideal ramp; about 55 s a run with mt_integrator) |
 | lvlup | 6 | 31 |
 | integrator | 4 | 152 |
 | bias | 4 | 5 |

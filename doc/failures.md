@@ -130,3 +130,10 @@ from schematic runs with the drawn core extracted, unless the entry says otherwi
   plain ticks are now 4 to 8, two bit changes a tick as in a long count.
 - **Averages over short windows.** `meas avg` read 1.3 % off over 100 ns, where a sum of `meas integ`
   between quiet points 5 ns before a rising edge did not. Every window charge is now an integral.
+- **Ideal ramp in the comparator bench.** The first comparator bench charged the integrator's
+  capacitor from an ideal 1.2 uA source, which stood in for mt_integrator. The bench now takes vc
+  from mt_integrator itself, biased by the running loops and steered by PM through the logic's
+  buffer and mt_lvlup, as the integrator bench does.
+- **Ideal sink in the ratio bench.** The ratio bench, once it no longer held mt_bias, first set its
+  cascode gate from an ideal 1 uA sink. The diode now runs on twelve rppd bars, so vcp follows the
+  corners as in the converter.
