@@ -10,7 +10,7 @@ export PYTHON_EXE
 RTL := $(sort $(wildcard rtl/*.sv))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build rtl flow layout layout-png sim startup-point crossings test signoff unit pending fit logic-tb area datasheet-plots clean
+.PHONY: all build rtl flow layout layout-png sim startup-point crossings test signoff unit pending fit budget logic-tb area datasheet-plots clean
 
 all: build
 
@@ -19,9 +19,9 @@ build: rtl flow layout
 # LOGIC FOR D_COSIM
 rtl: build/rtl/mt_ctrl_cosim.vvp
 
-build/rtl/mt_ctrl_cosim.vvp: $(RTL) benches/cosim/mt_ctrl_cosim.sv
+build/rtl/mt_ctrl_cosim.vvp: $(RTL) benches/cosim/mt_ctrl_log.sv benches/cosim/mt_ctrl_cosim.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ -s mt_ctrl_cosim $(RTL) benches/cosim/mt_ctrl_cosim.sv
+	iverilog -g2012 -o $@ -s mt_ctrl_cosim $(RTL) benches/cosim/mt_ctrl_log.sv benches/cosim/mt_ctrl_cosim.sv
 
 # CONVERSION CONTROL THROUGH THE KIT'S STOCK OPENROAD FLOW
 # Routed at NUM_CORES (2 unless given). The routed netlist, written by write_cdl, feeds the supply
@@ -80,8 +80,23 @@ crossings: build
 fit: build
 	signoff sim fit/makotherm_fit.toml conv_fit --corner tt
 	tclsh scripts/fit.tcl scripts/conversion_constants.txt \
-	    "signoff sim conv_fit, corner tt, transistors (schematic), at -40, 0, 27, 85 and 125 C" \
+	    "signoff sim conv_fit, corner tt, transistors with the PTAT core extracted, mu corrected for the charge left on C, at -40, 0, 27, 85 and 125 C" \
 	    $$(find build/signoff/makotherm_fit.sim.conv_fit -name conversion.txt | sort)
+
+# PRECISE-MODE ERROR BY SOURCE
+# model_precise at tt with mismatch in one group of devices at a time. BUDGET_CORES caps the
+# samples that run side by side (one ngspice each), to leave the other cores free.
+BUDGET_GROUPS := junctions resistors copies otas core comparator rest
+BUDGET_SAMPLES ?= 10
+BUDGET_CORES ?= 3
+
+budget: build
+	@status=0; for group in $(BUDGET_GROUPS); do \
+	    echo "== signoff sim budget/makotherm_budget.toml model_budget_$$group"; \
+	    signoff sim budget/makotherm_budget.toml model_budget_$$group --corner tt \
+	        --samples $(BUDGET_SAMPLES) -j $(BUDGET_CORES) || status=1; \
+	done; [ $$status = 0 ] || exit 1
+	tclsh scripts/budget.tcl build/signoff $(BUDGET_SAMPLES) build/budget/budget.md
 
 # LOGIC BENCH AROUND THE MODEL
 logic-tb:

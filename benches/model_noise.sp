@@ -17,15 +17,8 @@ vsw sw 0 0
 vswb swb 0 {vdd}
 
 * LOOPS
-* Connected as in mt_afe, with the DEM levels from sources in place of the level shifters.
-xbias vdda 0 ib_ptat ib_vbe ib_cmp vcp mt_bias
-xcore vdda 0 gp vcp vsingle vtriple s0 s1 s2 s3 s0b s1b s2b s3b x xb mt_ptat_core
-xstart vdda 0 gp vtriple mt_startup
-xota_ptat vdda 0 vsingle vtriple outa c1_ptat ib_ptat sw swb mt_ota
-xcomp_ptat c1_ptat outa 0 mt_comp cw=18u cl=18u rl=500u
-xota_vbe vdda 0 vtriple rbe outb c1_vbe ib_vbe sw swb mt_ota
-xcomp_vbe c1_vbe outb 0 mt_comp cw=36u cl=36u rl=250u
-xvbe vdda 0 g rbe vcp ibe mt_vbe_conv
+* The DEM levels come from sources in place of the level shifters.
+xloops vdda vdda 0 outa gp outb g vsingle vtriple rbe ibe vcp ib_cmp s0 s1 s2 s3 s0b s1b s2b s3b x xb sw swb mt_loops
 * The bench's own resistors make no noise.
 rbrka outa gp {brk > 0 ? 1e12 : 1m} noisy=0
 rbrkb outb g {brk > 0 ? 1e12 : 1m} noisy=0
@@ -51,13 +44,6 @@ xcmp vdda 0 vcin ib_cmp cmph mt_comparator
 xw_cmph cmph 0 cparasitic c=10f
 
 * WIRE LOADS
-xw_gp gp 0 cparasitic c=30f
-xw_g g 0 cparasitic c=20f
-xw_vsingle vsingle 0 cparasitic c=15f
-xw_vtriple vtriple 0 cparasitic c=20f
-xw_rbe rbe 0 cparasitic c=15f
-xw_ibe ibe 0 cparasitic c=15f
-xw_vcp vcp 0 cparasitic c=30f
 xw_vc vc 0 cparasitic c=15f
 
 * NOISE OUTPUTS
@@ -91,8 +77,8 @@ vgph gph 0 {gpv}
 rgph gph gp {brk > 0 ? 1 : 1e12} noisy=0
 vgh gh 0 {gv}
 rgh gh g {brk > 0 ? 1 : 1e12} noisy=0
-.nodeset v(gp)={gpn} v(g)={gn} v(vtriple)={vbn} v(vsingle)={vsn} v(rbe)={rbn} v(xstart.en)=0
-+ v(c1_ptat)={c1an} v(c1_vbe)={c1bn} v(xcore.qa)={qan} v(xcore.qb)={qbn} v(cmph)={vdd} v(xcmp.upper_on)=0
+.nodeset v(gp)={gpn} v(g)={gn} v(vtriple)={vbn} v(vsingle)={vsn} v(rbe)={rbn} v(xloops.xstart.en)=0
++ v(xloops.c1_ptat)={c1an} v(xloops.c1_vbe)={c1bn} v(xloops.xcore.qa)={qan} v(xloops.xcore.qb)={qbn} v(cmph)={vdd} v(xcmp.upper_on)=0
 
 .control
 set num_threads=1
@@ -140,10 +126,10 @@ alterparam gn=$&v(g)
 alterparam vbn=$&v(vtriple)
 alterparam vsn=$&v(vsingle)
 alterparam rbn=$&v(rbe)
-alterparam qan=$&v(xcore.qa)
-alterparam qbn=$&v(xcore.qb)
-alterparam c1an=$&v(xota_ptat.mir)
-alterparam c1bn=$&v(xota_vbe.mir)
+alterparam qan=$&v(xloops.xcore.qa)
+alterparam qbn=$&v(xloops.xcore.qb)
+alterparam c1an=$&v(xloops.xota_ptat.mir)
+alterparam c1bn=$&v(xloops.xota_vbe.mir)
 alterparam brk=0
 
 * LOWER THRESHOLD

@@ -20,6 +20,7 @@ close $channel
 set title_end [string first \n $template]
 set deck [join [list [string range $template 0 [expr {$title_end - 1}]] \
     ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
+    ".include [file join $root cells mt_loops.spice]" \
     [string range $template [expr {$title_end + 1}] end]] \n]
 set folder [run_ngspice::finish [run_ngspice::start [file join $env(SIGNOFF_DIR) noise] $deck]]
 

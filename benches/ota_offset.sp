@@ -5,7 +5,8 @@ Residual offset of both OTAs in their own loops over the two swap states
 .include ../cells/mt_ptat_core.spice
 .include ../cells/mt_startup.spice
 .include ../cells/mt_vbe_conv.spice
-.include ref_loops.spice
+.include ../cells/mt_integrator.spice
+.include ../cells/mt_loops.spice
 
 .param swap=0
 
@@ -43,13 +44,19 @@ rgph gph gp {brk > 0 ? 1 : 1e12}
 vgh gh 0 {gv}
 rgh gh g {brk > 0 ? 1 : 1e12}
 .nodeset v(gp)={gpn} v(g)={gn} v(vtriple)={vbn} v(vsingle)={vsn} v(rbe)={rbn} v(xloops.xstart.en)=0
-+ v(xloops.c1a)={c1an} v(xloops.c1b)={c1bn} v(xloops.xcore.qa)={qan} v(xloops.xcore.qb)={qbn}
++ v(xloops.c1_ptat)={c1an} v(xloops.c1_vbe)={c1bn} v(xloops.xcore.qa)={qan} v(xloops.xcore.qb)={qbn}
 
 * LOOP BREAKS
 rbrka outa gp {brk > 0 ? 1e12 : 1m}
 rbrkb outb g {brk > 0 ? 1e12 : 1m}
 
-xloops vdda 0 outa gp outb g vsingle vtriple rbe ibe vcp s0 s1 s2 s3 s0b s1b s2b s3b x xb sw swb ref_loops
+* LOOPS AND THEIR LOAD
+* The integrator is held charging with vc at mid swing.
+xloops vdda vdda 0 outa gp outb g vsingle vtriple rbe ibe vcp ib_cmp s0 s1 s2 s3 s0b s1b s2b s3b x xb sw swb mt_loops
+vint int 0 {vdd}
+vintb intb 0 0
+xint vdda 0 gp vcp ibe int intb vc mt_integrator
+vhold vc 0 1.4
 
 .control
 set num_threads=1
@@ -98,8 +105,8 @@ alterparam vsn=$&v(vsingle)
 alterparam rbn=$&v(rbe)
 alterparam qan=$&v(xloops.xcore.qa)
 alterparam qbn=$&v(xloops.xcore.qb)
-alterparam c1an=$&v(xloops.xota.mir)
-alterparam c1bn=$&v(xloops.xotb.mir)
+alterparam c1an=$&v(xloops.xota_ptat.mir)
+alterparam c1bn=$&v(xloops.xota_vbe.mir)
 alterparam brk=0
 
 * The offset is read at the OTA pins in each swap state, so it includes the finite-gain term of

@@ -1,5 +1,12 @@
 Unit current ratio of the PTAT core over the four DEM states
+.include ../cells/mt_bias.spice
+.include ../cells/mt_ota.spice
+.include ../cells/mt_comp.spice
 .include ../cells/mt_ptat_core.spice
+.include ../cells/mt_startup.spice
+.include ../cells/mt_vbe_conv.spice
+.include ../cells/mt_integrator.spice
+.include ../cells/mt_loops.spice
 
 .param state=0 cal=0 xcal=0
 .param xon={cal > 0 ? xcal : (state == 1 || state == 3 ? 1 : 0)}
@@ -7,24 +14,7 @@ Unit current ratio of the PTAT core over the four DEM states
 * SUPPLIES
 * The core has its own supply, so its current is the sum of the four units.
 vdd vdda 0 {vdd}
-vcore vcorea 0 {vdd}
-
-* CASCODE GATE
-* The diode of mt_bias on about 1 uA set by twelve rppd bars, so vcp sits about 0.4 V below the unit
-* gate and follows the corners as in the converter, and the bench holds no block other than the core.
-xmcp vcp vcp vdda vdda sg13_hv_pmos w=3u l=40u
-xrcp1 vcp rcp1 0 rppd w=0.5u l=250u b=0
-xrcp2 rcp1 rcp2 0 rppd w=0.5u l=250u b=0
-xrcp3 rcp2 rcp3 0 rppd w=0.5u l=250u b=0
-xrcp4 rcp3 rcp4 0 rppd w=0.5u l=250u b=0
-xrcp5 rcp4 rcp5 0 rppd w=0.5u l=250u b=0
-xrcp6 rcp5 rcp6 0 rppd w=0.5u l=250u b=0
-xrcp7 rcp6 rcp7 0 rppd w=0.5u l=250u b=0
-xrcp8 rcp7 rcp8 0 rppd w=0.5u l=250u b=0
-xrcp9 rcp8 rcp9 0 rppd w=0.5u l=250u b=0
-xrcp10 rcp9 rcp10 0 rppd w=0.5u l=250u b=0
-xrcp11 rcp10 rcp11 0 rppd w=0.5u l=250u b=0
-xrcp12 rcp11 0 0 rppd w=0.5u l=250u b=0
+vcore vddc 0 {vdd}
 
 * DEM LINES
 vs0 s0d 0 {(state == 0 && cal == 0) ? vdd : 0}
@@ -47,17 +37,33 @@ rs2b s2bd s2b 1k
 rs3b s3bd s3b 1k
 rx xd x 1k
 rxb xbd xb 1k
+vsw sw 0 0
+vswb swb 0 {vdd}
 
 * GATE DRIVE
-* OTA A is replaced by a source behind 10 kohm. The control below sets it by secant steps to where
-* vsingle equals vtriple, as the loop would. For the resistor calibration the units are turned off
-* and 1 uA is forced into vsingle.
+* OTA A's output is left open and gp is driven from a source behind 10 kohm. The control below
+* sets it by secant steps to where vsingle equals vtriple, as the loop would. For the resistor
+* calibration the units are turned off and 1 uA is forced into vsingle.
 .param gpv=2.0
 vgp gpd 0 {cal > 0 ? vdd : gpv}
 rgp gpd gp 10k
 ical 0 vsingle {cal*1u}
 
-xcore vcorea 0 gp vcp vsingle vtriple s0 s1 s2 s3 s0b s1b s2b s3b x xb mt_ptat_core
+* The VBE loop is open too, with g held near its running value. It draws nothing from the core.
+vg g 0 1.6
+
+* LOOPS AND THEIR LOAD
+* The integrator is held charging with vc at mid swing.
+xloops vdda vddc 0 outa gp outb g vsingle vtriple rbe ibe vcp ib_cmp s0 s1 s2 s3 s0b s1b s2b s3b x xb sw swb mt_loops
+vint int 0 {vdd}
+vintb intb 0 0
+xint vdda 0 gp vcp ibe int intb vc mt_integrator
+vhold vc 0 1.4
+
+* OPERATING POINT
+* The direct Newton iterations never converge on the loops from the start, so each op starts with
+* gmin stepping (noopiter).
+.option noopiter
 
 .control
 set num_threads=1
@@ -70,51 +76,50 @@ alterparam cal=1
 alterparam xcal=0
 reset
 op
-let rb = (v(xcore.topb) - v(xcore.qb))/1u
+let rb = (v(xloops.xcore.topb) - v(xloops.xcore.qb))/1u
 alterparam xcal=1
 reset
 op
-let ra = (v(xcore.topa) - v(xcore.qa))/1u
+let ra = (v(xloops.xcore.topa) - v(xloops.xcore.qa))/1u
 alterparam cal=0
 set okstates = 0
 foreach k 0 1 2 3
   alterparam state=$k
+  reset
 
   * gate voltage of the loop, by secant steps
+  * The gate source is moved by alter, because a reset of the loops costs about as much as an op.
   set gpv = 2.0
   foreach step 1 2 3
-    alterparam gpv=$gpv
-    reset
+    alter vgp dc = $gpv
     op
     let err0 = v(vsingle) - v(vtriple)
     set err0 = "$&err0"
     let gnext = $gpv + 0.005
     set gnext = "$&gnext"
-    alterparam gpv=$gnext
-    reset
+    alter vgp dc = $gnext
     op
     let gnew = $gpv - 0.005*($err0)/(v(vsingle) - v(vtriple) - ($err0))
     set gpv = "$&gnew"
   end
-  alterparam gpv=$gpv
-  reset
+  alter vgp dc = $gpv
   op
 
   let itot = -i(vcore)
   if $k = 0
-    let drop = v(xcore.topb) - v(xcore.qb)
+    let drop = v(xloops.xcore.topb) - v(xloops.xcore.qb)
     let rs = op1.rb
   end
   if $k = 2
-    let drop = v(xcore.topb) - v(xcore.qb)
+    let drop = v(xloops.xcore.topb) - v(xloops.xcore.qb)
     let rs = op1.rb
   end
   if $k = 1
-    let drop = v(xcore.topa) - v(xcore.qa)
+    let drop = v(xloops.xcore.topa) - v(xloops.xcore.qa)
     let rs = op2.ra
   end
   if $k = 3
-    let drop = v(xcore.topa) - v(xcore.qa)
+    let drop = v(xloops.xcore.topa) - v(xloops.xcore.qa)
     let rs = op2.ra
   end
   let isingle = drop/rs

@@ -14,7 +14,7 @@ close $header_file
 # The clock is held: with RST_N low the logic only shows its reset state, and a running clock
 # would add a breakpoint every 25 ns to an 80 us run.
 set measures {
-    "let drop = v(xafe.xcore.topb) - v(xafe.xcore.qb)"
+    "let drop = v(xafe.xloops.xcore.topb) - v(xafe.xloops.xcore.qb)"
     "meas tran drop_final avg drop from=78u to=80u"
     "meas tran drop_late avg drop from=68u to=70u"
     "let imbalance_wave = v(xafe.vsingle) - v(xafe.vtriple)"
@@ -33,7 +33,7 @@ set measures {
 }
 set deck [whole::deck [dict create header $header netlist $env(SIGNOFF_NETLIST) \
     stop_us 80 release_us 1e6 ramp_us 10 clock held reset_edge_ns 5 \
-    saves "v(xafe.xcore.topb) v(xafe.xcore.qb) v(xafe.vsingle) v(xafe.vtriple) v(finished)" control $measures]]
+    saves "v(xafe.xloops.xcore.topb) v(xafe.xloops.xcore.qb) v(xafe.vsingle) v(xafe.vtriple) v(finished)" control $measures]]
 set folder [run_ngspice::finish [run_ngspice::start [file join $env(SIGNOFF_DIR) whole] $deck] {t_high t_low}]
 
 # FIGURE

@@ -6,7 +6,9 @@ second time later against the specification. Each row is a case that failed on t
 changed, and the run that now shows it. R1 to R12 come from the first review and C1 to C3 from the
 second. V1 to V7 come from a review of the first cut, which read every block, bench and script and
 ran a clean clone's CI and single conversions, and S1 to S5 from a review of the plan for corners,
-layout and model, which ran nothing. Figures of R2 to R8, R10 to R12 and C1 come from schematic
+layout and model, which ran nothing. F1 and F10 come from a review of the first full build, which
+ran a clean clone's CI and the model with mismatch in one group of devices at a time, and P1 and P3
+from a review of the plan for accuracy, which ran nothing. Figures of R2 to R8, R10 to R12 and C1 come from schematic
 runs of the first cut (the full `make test` run of 2026-12-21 at 23:10). Those of R1, R9, C2, C3,
 V2, V5, V7, S3 and S4 come from the CI run of commit 901424b that the README names, where the
 current figures of every row are.
@@ -190,8 +192,9 @@ current figures of every row are.
    * - S2
      - serious
      - With mt_bias listed in the core's configuration of kind analog, ratio_error fails outright.
-     - signoff/makotherm_core.toml lists mt_ptat_core alone. The ratio bench makes its own cascode
-       gate (mt_bias's diode on twelve rppd bars).
+     - signoff/makotherm_core.toml lists mt_ptat_core alone. The ratio bench holds the rest of the
+       loops (cells/mt_loops.spice with mt_bias, both OTAs and the converter) as its own includes,
+       which that configuration does not list.
      - signoff run on makotherm_core: DRC, LVS and ratio_error on the extracted core
    * - S3
      - serious
@@ -210,3 +213,42 @@ current figures of every row are.
      - It is a crossing, with sf and fs MOS, and the shifter bench prints both edge delays of both
        outputs and their difference.
      - make crossings, doc/crossings.md
+   * - F1
+     - serious
+     - The conversion constants dated from the first cut, before the cascodes and the level-shifter
+       presets. The part without mismatch read −0.19 C at −40 C and +0.44 C at 125 C after the trim
+       at tt, about 0.5 C of the precise figure of 1.68 C.
+     - `make fit` on today's cells, with the readings corrected for the charge left on C. The
+       project rows fit_cold, fit_room and fit_hot hold the corrected untrimmed readings at tt within
+       ±0.3 C, so a cell change that moves the curve fails until the constants are refit.
+     - conv_fast raw_err_corr_*_c at tt; make fit
+   * - F10
+     - minor
+     - The model's −40 C block runs kept self-heating while the transistor conversions there run
+       without it, and the 0.3 % bar on mu is about 1 C. The trimmed readings differed by
+       +0.21/+0.27 C at tt and −0.37 C at ff_hot, −40 C.
+     - The model's −40 C parameters come from block runs without self-heating. conv_fast prints the
+       model's corrected, trimmed reading minus the transistors' (model_trim_err_*_c), and the
+       project rows model_trim_cold and model_trim_hot hold it within ±0.3 C at every corner.
+     - conv_fast at every corner
+   * - P1
+     - serious
+     - The charge left on C at the end of a fast conversion moves X̄ by up to 1/(4·N_c), about
+       ±0.3 C, so a ±0.3 C row on one fast reading fails on that alone about one time in four, and a
+       fit on five fast conversions takes in about 0.15 C of tick noise.
+     - conv_fast prints beside each counted mu a mu corrected for the charge left on C, from vc at
+       each counted state's opening and closing charge start in ticks of that state's discharge
+       slope, and the model prints the same from its own vc through the same script. The fit and
+       the fit and agreement rows use it. The locked rows keep the counted figures.
+     - conv_fast mu_corr_*; tests/test_mu.tcl (a known answer)
+   * - P3
+     - serious
+     - benches/ref_loops.spice repeated the loops' wiring with its own start-up line and integrator
+       copies, so a fault patched into mt_afe never reached a bench built on it, and a larger I_PTAT
+       copy would never reach loop_pm.
+     - cells/mt_loops.spice is the one netlist of the loops, with each OTA output and the gate that
+       it drives as separate ports. mt_afe joins them. loop_pm, ota_offset, ratio, the model's block
+       runs, model_noise and the block benches open them, loaded by mt_integrator with its steering
+       held. The start-up fault that moved is made again, and an own test applies every fault patch
+       with `git apply --check`.
+     - loop_pm, ota_offset and ratio at every corner; tests/test_fault_patches.tcl

@@ -60,6 +60,46 @@ proc area::read_text {path} {
     return $text
 }
 
+# Block instances in a body, each as {instance cell params}
+proc area::instances {body blocks} {
+    set found {}
+    foreach line [split $body \n] {
+        set line [string trim [lindex [split $line ";"] 0]]
+        if {![regexp -nocase {^(x\S+)\s+(.*)$} $line -> instance rest]} continue
+        set params [dict create]
+        set cell ""
+        foreach word [regexp -all -inline {\S+} $rest] {
+            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                dict set params $key $value
+            } elseif {[dict exists $blocks $word]} {
+                set cell $word
+            }
+        }
+        if {$cell ne ""} {
+            lappend found [list $instance $cell $params]
+        }
+    }
+    return $found
+}
+
+# Prints every block below a body that holds devices, by its instance path, and returns their area.
+# A level that only connects blocks (mt_loops) is walked through.
+proc area::walk {body blocks prefix} {
+    set total 0.0
+    foreach item [instances $body $blocks] {
+        lassign $item instance cell params
+        if {$cell eq "mt_ptat_core"} continue
+        lassign [dict get $blocks $cell] defaults inner
+        set own [devices $inner [dict merge $defaults $params]]
+        set below [walk $inner $blocks $prefix$instance.]
+        if {$own > 0 || $below == 0} {
+            puts [format "%-20s %-14s %8.0f um2" $prefix$instance $cell $own]
+        }
+        set total [expr {$total + $own + $below}]
+    }
+    return $total
+}
+
 set top [area::read_text [lindex $argv 0]]
 set blocks [dict create]
 foreach path [lrange $argv 1 end] {
@@ -73,23 +113,5 @@ foreach path [lrange $argv 1 end] {
 }
 
 # INSTANCES OF THE TOP LEVEL
-set total 0.0
-foreach line [split $top \n] {
-    if {![regexp -nocase {^(x\S+)\s+(.*)$} [string trim $line] -> instance rest]} continue
-    set words [regexp -all -inline {\S+} $rest]
-    set params [dict create]
-    set cell ""
-    foreach word $words {
-        if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
-            dict set params $key $value
-        } elseif {[dict exists $blocks $word]} {
-            set cell $word
-        }
-    }
-    if {$cell eq "" || $cell eq "mt_ptat_core"} continue
-    lassign [dict get $blocks $cell] defaults body
-    set area [area::devices $body [dict merge $defaults $params]]
-    puts [format "%-12s %-10s %8.0f um2" $instance $cell $area]
-    set total [expr {$total + $area}]
-}
+set total [area::walk $top $blocks ""]
 puts [format "total devices outside the PTAT core: %.0f um2" $total]

@@ -75,8 +75,9 @@ proc model_params::dc_deck {header netlist_path} {
 
     set control [string map [list @SWEEPS@ [join $sweeps \n]] [read_file [file join $root benches model afe_dc.control]]]
     return [join [list "Mako-Therm front end, DC block runs" $header ".include $netlist_path" \
-        ".param vmid=$vc_mid" $body \
-        "* Reference copy of the integrating capacitor, for its value at this corner" \
+        ".include [file join $root cells mt_loops.spice]" ".param vmid=$vc_mid" $body \
+        "* Reference copy of the integrating capacitor, for its value at this corner. It draws" \
+        "* mismatch, so it comes after the front end that the steering deck repeats." \
         "xcref cref 0 cap_cmim w=$width l=$length" "vcref cref 0 dc $vc_mid ac 1" \
         $control ".end"] \n]
 }
@@ -156,15 +157,42 @@ proc model_params::read_capacitor {log_text} {
 }
 
 # STEERING DECK
+# The lines of a deck body's FRONT END section, without its comments
+proc model_params::front_end {body} {
+    set lines {}
+    set inside 0
+    foreach line [split $body \n] {
+        set line [string trim $line]
+        if {$line eq "* FRONT END"} {
+            set inside 1
+        } elseif {$inside && $line eq ""} {
+            break
+        } elseif {$inside && [string index $line 0] ne "*"} {
+            lappend lines $line
+        }
+    }
+    if {[llength $lines] == 0} {
+        error "the deck body has no FRONT END section"
+    }
+    return $lines
+}
+
 # The integrator on its own capacitor oscillates through the comparator at one DEM state, with the
 # loops' gates from the DC run at the same temperature. One run for each temperature, in one
 # ngspice session. points: a list of temperature, gp, g, the start of vc and the stop time (us).
+# The front end must be the DC deck's own, line for line, because the kit draws each device's
+# mismatch in the order of expansion, and the steering figures are divided by the DC currents.
 proc model_params::steering_deck {header netlist_path points {reltol 1e-3}} {
     variable root
     set stdcells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+    set body [read_file [file join $root benches model afe_steering.cir]]
+    if {[front_end $body] ne [front_end [read_file [file join $root benches model afe_dc.cir]]]} {
+        error "the front ends of afe_steering.cir and afe_dc.cir differ"
+    }
     lassign [lrange $points 0 3] temp gp g start
-    # reltol 1e-3 gave the same slopes within 1e-5 and the same steps within 0.03 mV as 1e-4, at
-    # 30 % less CPU, and each mismatch sample runs this.
+    # reltol 1e-3 gives the same slopes within 1e-5 as 1e-4 at 20 % less CPU, and each mismatch
+    # sample runs this. Its steps differ by up to 0.25 mV, which moved the nominal error at 125 C
+    # by up to 0.08 C at tt.
     set control [list ".param gpv=$gp gv=$g vstart=$start" ".option reltol=$reltol" ".control" \
         "set num_threads=1" "option numdgt=8" "set wr_singlescale"]
     foreach {temp gp g start stop_us} $points {
@@ -173,7 +201,7 @@ proc model_params::steering_deck {header netlist_path points {reltol 1e-3}} {
     }
     lappend control ".endc"
     return [join [list "Mako-Therm front end, steering block runs" $header ".include $netlist_path" \
-        ".include $stdcells" [read_file [file join $root benches model afe_steering.cir]] \
+        ".include [file join $root cells mt_loops.spice]" ".include $stdcells" $body \
         {*}$control ".end"] \n]
 }
 
@@ -459,26 +487,48 @@ proc model_params::header_value {header_path name} {
 }
 
 # MODEL RUNS
-# One conversion of mt_ctrl around the model for each parameter file, in Icarus. Returns the mus.
-proc model_params::convert {folder files mode} {
+# mt_ctrl around the model, compiled once into the folder
+proc model_params::image {folder} {
     variable root
     set image [file join $folder model_conversion.vvp]
     if {![file exists $image]} {
         set sources [concat [lsort [glob -directory [file join $root rtl] *.sv]] \
-            [file join $root model mt_afe_model.sv] [file join $root benches model model_conversion.sv]]
+            [file join $root model mt_afe_model.sv] [file join $root benches cosim mt_ctrl_log.sv] \
+            [file join $root benches model model_conversion.sv]]
         exec iverilog -g2012 -o $image -s model_conversion {*}$sources 2>@1
     }
-    set mus {}
-    foreach file $files {
-        if {[catch {exec vvp -n $image +afe_params=$file +mode=$mode 2>@1} output]} {
-            error "the model failed on $file: $output"
-        }
-        if {![regexp -line {^mu = (\S+)$} $output -> mu] || ![string is double -strict $mu]} {
-            error "the model printed no mu for $file: $output"
-        }
-        lappend mus $mu
+    return $image
+}
+
+# One conversion for a parameter file, in Icarus; extra plusargs may ask for logs. Returns mu.
+proc model_params::convert_one {image file mode {plusargs {}}} {
+    if {[catch {exec vvp -n $image +afe_params=$file +mode=$mode {*}$plusargs 2>@1} output]} {
+        error "the model failed on $file: $output"
     }
-    return $mus
+    if {![regexp -line {^mu = (\S+)$} $output -> mu] || ![string is double -strict $mu]} {
+        error "the model printed no mu for $file: $output"
+    }
+    return $mu
+}
+
+# One conversion for each parameter file. Returns the mus.
+proc model_params::convert {folder files mode} {
+    set image [image $folder]
+    return [lmap file $files {convert_one $image $file $mode}]
+}
+
+# Fast conversions with their count logs and vc at every clock edge, one pair of files beside each
+# parameter file. Returns a list of {mu count_log vc_log}.
+proc model_params::convert_logged {folder files} {
+    set image [image $folder]
+    set results {}
+    foreach file $files {
+        set stem [file rootname $file]
+        set counts ${stem}_counts.log
+        set wave ${stem}_vc.txt
+        lappend results [list [convert_one $image $file 0 [list +count_log=$counts +vc_log=$wave]] $counts $wave]
+    }
+    return $results
 }
 
 # One parameter file for each temperature; returns their paths

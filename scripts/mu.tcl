@@ -61,12 +61,10 @@ proc mu::from_counts {records} {
     return [list $x [expr {$x / (1.0 + $x)}]]
 }
 
-# ONE CONVERSION
+# THE COUNTED CYCLE
 # The logic's own result is the first VALID, which closes the four states counted after reset.
-# Its MU truncates each state's X and their mean to 16 fraction bits and then 2^16 mu itself, so
-# it lies below 2^16 times the counts' mu by less than 3 and never above it.
-proc mu::conversion {log} {
-    variable mu_slack
+# Returns the VALID time, its MU code and the four done records {time state N_c N_d}.
+proc mu::counted_cycle {log} {
     set valids [dict get $log valid]
     if {[llength $valids] == 0} {
         error "the log has no valid line, so the logic gave no result"
@@ -90,6 +88,47 @@ proc mu::conversion {log} {
     if {$states ne {0 1 2 3}} {
         error "the counted states are $states, not one DEM cycle from state 0"
     }
+    return [list $end $code $cycle]
+}
+
+# The charge start that opens each counted state, and the one that closes the last: five times
+proc mu::openings {log cycle} {
+    set starts [dict get $log state_start]
+    set openings {}
+    foreach record $cycle {
+        lassign $record done state
+        set opened ""
+        foreach start $starts {
+            lassign $start time start_state
+            if {$start_state == $state && $time <= $done} {
+                set opened $time
+            }
+        }
+        if {$opened eq "" || ([llength $openings] > 0 && $opened <= [lindex $openings end])} {
+            error "no state_start line opens the counted state $state"
+        }
+        lappend openings $opened
+    }
+    set closed ""
+    foreach start $starts {
+        if {[lindex $start 0] > [lindex $openings end]} {
+            set closed [lindex $start 0]
+            break
+        }
+    }
+    if {$closed eq ""} {
+        error "no state_start line closes the last counted state"
+    }
+    lappend openings $closed
+    return $openings
+}
+
+# ONE CONVERSION
+# The logic's MU truncates each state's X and their mean to 16 fraction bits and then 2^16 mu
+# itself, so it lies below 2^16 times the counts' mu by less than 3 and never above it.
+proc mu::conversion {log} {
+    variable mu_slack
+    lassign [mu::counted_cycle $log] end code cycle
     lassign [mu::from_counts $cycle] x mu_counts
     set mu [expr {$code / 65536.0}]
     set below [expr {($mu_counts - $mu) * 65536.0}]
@@ -98,24 +137,130 @@ proc mu::conversion {log} {
             $code $mu_counts $below $mu_slack]
     }
 
-    set first [lindex $cycle 0]
-    set opened ""
-    foreach start [dict get $log state_start] {
-        lassign $start time state
-        if {$state == [lindex $first 1] && $time <= [lindex $first 0]} {
-            set opened $time
-        }
-    }
-    if {$opened eq ""} {
-        error "no state_start line opens the counted state [lindex $first 1]"
-    }
+    set opened [lindex [mu::openings $log $cycle] 0]
     set release [lindex [dict get $log reset_release] 0 0]
     if {$release eq ""} {
         error "the log has no reset_release line"
     }
     return [dict create x $x mu $mu mu_counts $mu_counts \
         t_conv_us [expr {($end - $opened) / 1000.0}] \
-        t_first_us [expr {($end - $release) / 1000.0}] states $states]
+        t_first_us [expr {($end - $release) / 1000.0}] states [lmap record $cycle {lindex $record 1}]]
+}
+
+# CHARGE LEFT ON C
+# A state's counts balance the charge on C only up to what is left on it at the state's end, at
+# most about one tick of either slope. vc at the charge start that opens each counted state and
+# at the one after it, in ticks of that state's discharge slope, gives the state's X without it:
+# X = (N_d + (vc_close - vc_open) / slope) / N_c. times are in ns, values in V.
+proc mu::charge_left {log times values} {
+    variable clock_ns
+    if {[llength $times] < 2 || [llength $times] != [llength $values]} {
+        error "the vc wave has [llength $times] times and [llength $values] values"
+    }
+    lassign [mu::counted_cycle $log] end code cycle
+    set openings [mu::openings $log $cycle]
+    set rises [lsort -real [lmap rise [dict get $log pm_rise] {lindex $rise 0}]]
+    set sum 0.0
+    set ticks {}
+    set slopes {}
+    foreach record $cycle open [lrange $openings 0 3] close [lrange $openings 1 4] {
+        lassign $record time state charge discharge
+        set periods [lmap rise $rises {expr {$rise >= $open && $rise <= $close ? $rise : [continue]}}]
+        if {[llength $periods] < 2 || [lindex $periods 0] != $open || [lindex $periods end] != $close} {
+            error "state $state has no pm_rise lines at its opening and closing charge starts"
+        }
+        set slope [mu::discharge_slope $times $values $periods]
+        set left [expr {[mu::wave_at $times $values $close] - [mu::wave_at $times $values $open]}]
+        set extra [expr {$left / ($slope * $clock_ns)}]
+        lappend ticks $extra
+        lappend slopes $slope
+        set sum [expr {$sum + ($discharge + $extra) / double($charge)}]
+    }
+    set x [expr {$sum / 4.0}]
+    return [dict create x $x mu [expr {$x / (1.0 + $x)}] ticks $ticks slopes $slopes]
+}
+
+# Mean falling slope of vc (V/ns) over the middle half of each discharge. A period runs from one
+# charge start to the next, and its discharge from the top of vc to the next charge start.
+proc mu::discharge_slope {times values periods} {
+    set sum 0.0
+    foreach from [lrange $periods 0 end-1] to [lrange $periods 1 end] {
+        set top_time ""
+        set top -Inf
+        foreach time $times value $values {
+            if {$time < $from} continue
+            if {$time > $to} break
+            if {$value > $top} {
+                set top $value
+                set top_time $time
+            }
+        }
+        if {$top_time eq "" || $to - $top_time <= 0} {
+            error "the vc wave has no discharge between [format %.3f $from] and [format %.3f $to] ns"
+        }
+        set quarter [expr {0.25 * ($to - $top_time)}]
+        set early [expr {$top_time + $quarter}]
+        set late [expr {$to - $quarter}]
+        set fall [expr {([mu::wave_at $times $values $early] - [mu::wave_at $times $values $late]) / ($late - $early)}]
+        if {$fall <= 0} {
+            error "vc does not fall between [format %.3f $early] and [format %.3f $late] ns"
+        }
+        set sum [expr {$sum + $fall}]
+    }
+    return [expr {$sum / ([llength $periods] - 1)}]
+}
+
+# vc at one time, interpolated; outside the wave is an error
+proc mu::wave_at {times values time} {
+    set index [lsearch -bisect -real $times $time]
+    if {$index < 0 || $index >= [llength $times] - 1} {
+        if {$index == [llength $times] - 1 && [lindex $times end] == $time} {
+            return [lindex $values end]
+        }
+        error "[format %.3f $time] ns lies outside the vc wave"
+    }
+    set t0 [lindex $times $index]
+    set t1 [lindex $times [expr {$index + 1}]]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values [expr {$index + 1}]]
+    if {$t1 == $t0} {
+        return $v0
+    }
+    return [expr {$v0 + ($v1 - $v0) * double($time - $t0) / double($t1 - $t0)}]
+}
+
+# Two columns, time and vc, with the time in s (ngspice's wrdata) or ns (the model's log).
+# Returns {times_ns values}.
+proc mu::read_wave {path scale_to_ns} {
+    if {![file readable $path]} {
+        error "vc wave $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set times {}
+    set values {}
+    set index 0
+    foreach line [split $text \n] {
+        incr index
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} continue
+        if {[llength $words] != 2 || ![string is double -strict [lindex $words 0]]
+                || ![string is double -strict [lindex $words 1]]
+                || [string match -nocase *n* [join $words]]} {
+            error "vc wave $path line $index is not a time and a voltage: $line"
+        }
+        set time [expr {[lindex $words 0] * $scale_to_ns}]
+        if {[llength $times] > 0 && $time < [lindex $times end]} {
+            error "vc wave $path line $index goes back in time"
+        }
+        lappend times $time
+        lappend values [lindex $words 1]
+    }
+    if {[llength $times] < 2} {
+        error "vc wave $path has no data"
+    }
+    return [list $times $values]
 }
 
 # FIXED CONVERSION

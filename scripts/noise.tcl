@@ -208,15 +208,16 @@ proc noise::core_units {netlist_path} {
 
 # DEM WEIGHTS
 # Weight of a device's noise in each DEM state, relative to state 0, where the .noise runs.
-# Devices are named by their path in model_noise.sp (xota_ptat, xota_vbe, xcore). The OTAs are
-# swapped in states 2 and 3. A unit's noise moves the copy by -(1 + 1/ln 3) of itself while it
-# feeds the single side and by 1/(3 ln 3) while it feeds the triple side.
+# Devices are named by their path in model_noise.sp (xloops.xota_ptat, xloops.xota_vbe,
+# xloops.xcore). The OTAs are swapped in states 2 and 3. A unit's noise moves the copy by
+# -(1 + 1/ln 3) of itself while it feeds the single side and by 1/(3 ln 3) while it feeds the
+# triple side.
 proc noise::sequence {device units} {
     set ratio [expr {-1.0 / (3.0 * (log(3.0) + 1.0))}]
-    if {[regexp {^n\.xota_(ptat|vbe)\.} $device]} {
+    if {[regexp {^n\.xloops\.xota_(ptat|vbe)\.} $device]} {
         return {1 1 -1 -1}
     }
-    if {[regexp {^n\.xcore\.([^.]+)\.nsg13_hv_pmos$} $device -> name] && [dict exists $units $name]} {
+    if {[regexp {^n\.xloops\.xcore\.([^.]+)\.nsg13_hv_pmos$} $device -> name] && [dict exists $units $name]} {
         set unit [dict get $units $name]
         if {$unit == 0} {
             return [list 1 $ratio $ratio $ratio]

@@ -61,3 +61,12 @@ proc run_ngspice::figure {folder name} {
     }
     return $value
 }
+
+# Whether the run in folder stopped on its time step, the one fault that a tighter tolerance may
+# mend. A missing log is an error.
+proc run_ngspice::stopped_on_time_step {folder} {
+    set channel [open [file join $folder ngspice.log] r]
+    set text [read $channel]
+    close $channel
+    return [regexp -nocase -line {^doAnalyses: TRAN:\s+Timestep too small} $text]
+}

@@ -55,6 +55,7 @@ proc whole::deck {options} {
     dict with options {}
     set lines [list "Mako-Therm whole converter with its logic" $header \
         ".include $netlist" \
+        ".include [file join $root cells mt_loops.spice]" \
         ".include [file join $root cells mt_afe.spice]" \
         ".include $stdcells"]
 

@@ -56,3 +56,71 @@ fails constants_garbled {mu::load_constants $cases/constants_garbled.txt} {not u
 fails constants_missing {mu::load_constants $cases/no_such.txt} {missing}
 near trim_cold_reads_high {mu::trimmed_error -38.0 -40 28.0 27} 1.0 1e-12
 near trim_hot_reads_low {mu::trimmed_error 122.5 125 26.0 27} -1.5 1e-12
+
+# CHARGE LEFT ON C, KNOWN ANSWER
+# Four states of eight periods, each a 1000 ns charge and a 950 ns discharge (N_c 160, N_d 152),
+# with slopes whose ratio gives X = 0.960, 0.974, 0.989 and 1.004 in states 0 to 3. Each state
+# leaves 1.6 to 8.6 ticks of its discharge slope on C, which the counts alone miss (X = 0.95).
+proc charge_left_case {} {
+    set log [dict create reset_release {{0.0}} pm_rise {} state_start {} done {} valid {} fault {}]
+    set times {0.0}
+    set values {1.0}
+    set time 1000.0
+    set vc 1.0
+    lappend times $time
+    lappend values $vc
+    set sum 0.0
+    foreach state {0 1 2 3} {
+        set rise_slope [expr {0.96e-3 * (1 + 0.01 * $state)}]
+        set fall_slope [expr {1e-3 * (1 - 0.005 * $state)}]
+        set sum [expr {$sum + $rise_slope / $fall_slope}]
+        dict lappend log state_start [list $time $state]
+        for {set period 0} {$period < 8} {incr period} {
+            dict lappend log pm_rise [list $time]
+            for {set step 1} {$step <= 100} {incr step} {
+                lappend times [expr {$time + 10.0 * $step}]
+                lappend values [expr {$vc + $rise_slope * 10.0 * $step}]
+            }
+            set time [expr {$time + 1000.0}]
+            set vc [expr {$vc + $rise_slope * 1000.0}]
+            for {set step 1} {$step <= 95} {incr step} {
+                lappend times [expr {$time + 10.0 * $step}]
+                lappend values [expr {$vc - $fall_slope * 10.0 * $step}]
+            }
+            set time [expr {$time + 950.0}]
+            set vc [expr {$vc - $fall_slope * 950.0}]
+        }
+        dict lappend log done [list [expr {$time + 50.0}] $state 160 152]
+    }
+    dict lappend log state_start [list $time 0]
+    dict lappend log pm_rise [list $time]
+    lappend times [expr {$time + 500.0}]
+    lappend values [expr {$vc + 0.96e-3 * 500.0}]
+    set code [expr {int(floor(0.95 / 1.95 * 65536.0))}]
+    dict lappend log valid [list [expr {$time + 900.0}] $code]
+    return [list $log $times $values [expr {$sum / 4.0}]]
+}
+lassign [charge_left_case] log times values x_true
+set corrected [mu::charge_left $log $times $values]
+near charge_left_x_known {dict get $corrected x} $x_true 1e-9
+near charge_left_mu_known {dict get $corrected mu} [expr {$x_true / (1.0 + $x_true)}] 1e-9
+near charge_left_state0_ticks {lindex [dict get $corrected ticks] 0} 1.6 1e-9
+near charge_left_state3_ticks {lindex [dict get $corrected ticks] 3} [expr {160 * 0.96 * 1.03 / 0.985 - 152}] 1e-9
+near charge_left_state3_slope {lindex [dict get $corrected slopes] 3} 0.985e-3 1e-12
+near charge_left_counts_unchanged {dict get [mu::conversion $log] x} 0.95 1e-12
+
+# The last counted state left without its closing charge start, and a wave that ends too soon
+set unclosed [dict replace $log state_start [lrange [dict get $log state_start] 0 3]]
+fails charge_left_unclosed {mu::charge_left $unclosed $times $values} {closes the last}
+fails charge_left_wave_short {mu::charge_left $log [lrange $times 0 2000] [lrange $values 0 2000]} {outside the vc wave}
+fails charge_left_wave_flat {mu::charge_left $log $times [lmap value $values {expr {1.0}}]} {no discharge|does not fall}
+
+# VC WAVES
+lassign [mu::read_wave $cases/vc_wave_known.txt 1e9] wave_times wave_values
+near wave_time_in_ns {lindex $wave_times 2} 100.0 1e-9
+near wave_between_samples {mu::wave_at $wave_times $wave_values 60.0} 1.2 1e-12
+near wave_falling_between_samples {mu::wave_at $wave_times $wave_values 130.0} 1.4 1e-12
+fails wave_missing {mu::read_wave $cases/no_such.txt 1e9} {missing}
+fails wave_garbled {mu::read_wave $cases/vc_wave_garbled.txt 1e9} {not a time and a voltage}
+fails wave_backwards {mu::read_wave $cases/vc_wave_backwards.txt 1e9} {back in time}
+fails wave_outside {mu::wave_at $wave_times $wave_values 500.0} {outside}

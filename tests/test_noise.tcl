@@ -24,11 +24,11 @@ set units [noise::core_units $cases/noise_core.spice]
 same units_found {lsort -stride 2 $units} {x13 1 x19 2 x21 3 x30 0}
 fails units_missing {noise::core_units $cases/noise_core_missing_unit.spice} {not 0 1 2 3}
 fails units_no_netlist {noise::core_units $cases/no_such.spice} {missing}
-same weights_ota {noise::sequence n.xota_ptat.xm1.nsg13_hv_pmos $units} {1 1 -1 -1}
+same weights_ota {noise::sequence n.xloops.xota_ptat.xm1.nsg13_hv_pmos $units} {1 1 -1 -1}
 same weights_other {noise::sequence n.xint.xmp.nsg13_hv_pmos $units} {1 1 1 1}
-near weights_unit0_triple {lindex [noise::sequence n.xcore.x30.nsg13_hv_pmos $units] 1} -0.1588351 1e-6
-near weights_unit2_single {lindex [noise::sequence n.xcore.x19.nsg13_hv_pmos $units] 2} -6.295837 1e-5
-near weights_unit2_triple {lindex [noise::sequence n.xcore.x19.nsg13_hv_pmos $units] 1} 1.0 1e-12
+near weights_unit0_triple {lindex [noise::sequence n.xloops.xcore.x30.nsg13_hv_pmos $units] 1} -0.1588351 1e-6
+near weights_unit2_single {lindex [noise::sequence n.xloops.xcore.x19.nsg13_hv_pmos $units] 2} -6.295837 1e-5
+near weights_unit2_triple {lindex [noise::sequence n.xloops.xcore.x19.nsg13_hv_pmos $units] 1} 1.0 1e-12
 
 # TIMING
 # With equal currents and no loop delay each phase is C*V_h/I.

@@ -9,7 +9,7 @@ Comparator thresholds and delays on the integrator's ramp
 .include ../../cells/mt_lvlup.spice
 .include ../../cells/mt_comparator.spice
 .include ../../cells/mt_lvldn.spice
-.include ../ref_loops.spice
+.include ../../cells/mt_loops.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLIES AND DEM STATE 0
@@ -31,14 +31,9 @@ xrx x 0 0 rppd w=0.5u l=2u b=0
 xrsw sw 0 0 rppd w=0.5u l=2u b=0
 
 * LOOPS
-xloops vdda 0 outa gp outb g vsingle vtriple rbe ibe_ref vcp s0 s1 s2 s3 s0b s1b s2b s3b x xb sw swb ref_loops
+xloops vdda vdda 0 outa gp outb g vsingle vtriple rbe ibe vcp ib_cmp s0 s1 s2 s3 s0b s1b s2b s3b x xb sw swb mt_loops
 rbrka outa gp {brk > 0 ? 1e12 : 1m}
 rbrkb outb g {brk > 0 ? 1e12 : 1m}
-
-* The integrator's I_BE comes from a second converter on the loop's gate g. Its follower and R_BE
-* repeat the loop's, so it carries the loop's current, while ref_loops keeps its own ibe load.
-xvbe vdda 0 g rbe_copy vcp ibe mt_vbe_conv
-xw_ibe ibe 0 cparasitic c=15f
 
 * OPERATING POINT AIDS
 * As in loop_pm: the loops are first opened (brk = 1) with gp and g held from sources, secant steps
@@ -50,14 +45,7 @@ rgph gph gp {brk > 0 ? 1 : 1e12}
 vgh gh 0 {gv}
 rgh gh g {brk > 0 ? 1 : 1e12}
 .nodeset v(gp)={gpn} v(g)={gn} v(vtriple)={vbn} v(vsingle)={vsn} v(rbe)={rbn} v(xloops.xstart.en)=0
-+ v(xloops.c1a)={c1an} v(xloops.c1b)={c1bn} v(xloops.xcore.qa)={qan} v(xloops.xcore.qb)={qbn}
-
-* COMPARATOR BIAS
-* An mt_bias of its own, its other two outputs loaded as the OTA tails load them in mt_afe.
-xbias_cmp vdda 0 ib_ptat ib_vbe ib_cmp vcp_cmp mt_bias
-xload_ptat ib_ptat ib_ptat vdda vdda sg13_hv_pmos w=2u l=8u
-xload_vbe ib_vbe ib_vbe vdda vdda sg13_hv_pmos w=2u l=8u
-xw_vcp_cmp vcp_cmp 0 cparasitic c=30f
++ v(xloops.c1_ptat)={c1an} v(xloops.c1_vbe)={c1bn} v(xloops.xcore.qa)={qan} v(xloops.xcore.qb)={qbn}
 
 * RAMP ON VC
 * The integrator charges its own capacitor with the PTAT copy and then discharges it with the I_BE
@@ -127,8 +115,8 @@ alterparam vsn=$&v(vsingle)
 alterparam rbn=$&v(rbe)
 alterparam qan=$&v(xloops.xcore.qa)
 alterparam qbn=$&v(xloops.xcore.qb)
-alterparam c1an=$&v(xloops.xota.mir)
-alterparam c1bn=$&v(xloops.xotb.mir)
+alterparam c1an=$&v(xloops.xota_ptat.mir)
+alterparam c1bn=$&v(xloops.xota_vbe.mir)
 alterparam brk=0
 
 reset

@@ -26,11 +26,6 @@ module mt_ctrl_cosim (
     logic [15:0] mu;
     logic        valid;
     logic        fault;
-    logic        report_due = 1'b0;
-    logic [1:0]  report_state;
-    logic        opening;
-    logic [1:0]  opening_state;
-    integer      log_file;
 
     mt_ctrl dut (
         .clk   (clk),
@@ -48,60 +43,25 @@ module mt_ctrl_cosim (
 
     assign {sel3, sel2, sel1, sel0} = sel;
 
-    // A state opens on the charge start that ends the last one or restarts after a fault
-    assign opening       = dut.charge_start && (dut.state_end || dut.sequencer.restart);
-    assign opening_state = dut.sequencer.restart ? 2'd0 : dut.sequencer.next_state;
-
     // COUNT LOG
-    // ngspice runs in the run folder, so the log lands there. Every line is flushed at once
-    // because ngspice may stop the run at any point. The blocks on the clock edge read the values
-    // from before the edge.
-    initial begin
-        finished = 1'b0;
-        counting = 1'b0;
-        log_file = $fopen("ctrl_counts.log", "w");
-        @(posedge dut.reset_n);
-        $fdisplay(log_file, "reset_release %0.3f", $realtime);
-        $fflush(log_file);
-    end
-
-    // pm comes out of reset high, which is no charge start
-    always @(posedge pm)
-        if (dut.reset_n) begin
-            $fdisplay(log_file, "pm_rise %0.3f", $realtime);
-            $fflush(log_file);
-        end
-
-    always @(posedge clk)
-        if (dut.reset_n && opening) begin
-            $fdisplay(log_file, "state_start %0.3f %0d", $realtime, opening_state);
-            $fflush(log_file);
-            if (!dut.sequencer.restart && (dut.counted || dut.conversion_start) && !finished)
-                counting = 1'b1;
-        end
-
-    // The totals of a counted state are final one clock after it closes, when the divider loads them
-    always @(posedge clk) begin
-        if (report_due) begin
-            $fdisplay(log_file, "done %0.3f %0d %0d %0d", $realtime, report_state,
-                      dut.charge_total, dut.discharge_total);
-            $fflush(log_file);
-        end
-        report_due   <= dut.reset_n && dut.state_end && dut.counted;
-        report_state <= dut.dem_state;
-    end
-
-    // MU settles a clock before VALID rises
-    always @(posedge valid) begin
-        $fdisplay(log_file, "valid %0.3f %0d", $realtime, mu);
-        $fflush(log_file);
-        finished = 1'b1;
-        counting = 1'b0;
-    end
-
-    always @(posedge fault) begin
-        $fdisplay(log_file, "fault %0.3f", $realtime);
-        $fflush(log_file);
-    end
+    // ngspice runs in the run folder, so the log lands there. A state opens on the charge start
+    // that ends the last one or restarts after a fault.
+    mt_ctrl_log #(.DEFAULT_PATH("ctrl_counts.log")) count_log (
+        .clk             (clk),
+        .reset_n         (dut.reset_n),
+        .pm              (pm),
+        .opening         (dut.charge_start && (dut.state_end || dut.sequencer.restart)),
+        .opening_state   (dut.sequencer.restart ? 2'd0 : dut.sequencer.next_state),
+        .opening_counted (!dut.sequencer.restart && (dut.counted || dut.conversion_start)),
+        .closing         (dut.state_end && dut.counted),
+        .dem_state       (dut.dem_state),
+        .charge_total    (dut.charge_total),
+        .discharge_total (dut.discharge_total),
+        .mu              (mu),
+        .valid           (valid),
+        .fault           (fault),
+        .finished        (finished),
+        .counting        (counting)
+    );
 
 endmodule

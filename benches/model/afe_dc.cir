@@ -19,21 +19,18 @@ vx x 0 0
 vxb xb 0 {vdd}
 vsw sw 0 0
 vswb swb 0 {vdd}
-vint int 0 {vdd}
-vintb intb 0 0
+vint inth 0 {vdd}
+vintb inthb 0 0
 
 * FRONT END
-xbias vdda 0 ib_ptat ib_vbe ib_cmp vcp mt_bias
-xcore vdda 0 gp vcp vsingle vtriple s0 s1 s2 s3 s0b s1b s2b s3b x xb mt_ptat_core
-xstart vdda 0 gp vtriple mt_startup
-xota_ptat vdda 0 vsingle vtriple outa c1_ptat ib_ptat sw swb mt_ota
-xcomp_ptat c1_ptat outa 0 mt_comp cw=18u cl=18u rl=500u
-xota_vbe vdda 0 vtriple rbe outb c1_vbe ib_vbe sw swb mt_ota
-xcomp_vbe c1_vbe outb 0 mt_comp cw=36u cl=36u rl=250u
-xvbe vdda 0 g rbe vcp ibe_out mt_vbe_conv
+* afe_steering.cir repeats these lines in the same order, so that both sessions draw the same
+* mismatch on these devices. A device that draws mismatch goes after them.
+xloops vdda vdda 0 outa gp outb g vsingle vtriple rbe ibe_out vcp ib_cmp s0 s1 s2 s3 s0b s1b s2b s3b x xb sw swb mt_loops
 vibe ibe_out ibe 0
-xint vdda 0 gp vcp ibe int intb vc mt_integrator
+xint vdda 0 gp vcp ibe inth inthb vc mt_integrator
 xcmp vdda 0 vc ib_cmp cmph mt_comparator
+
+* HELD VC
 vhold vc 0 {vmid}
 
 * OPERATING POINT AIDS
@@ -49,5 +46,5 @@ vgph gph 0 {gpv}
 rgph gph gp {brk > 0 ? 1 : 1e12}
 vgh gh 0 {gv}
 rgh gh g {brk > 0 ? 1 : 1e12}
-.nodeset v(gp)={gpn} v(g)={gn} v(vtriple)={vbn} v(vsingle)={vsn} v(rbe)={rbn} v(xstart.en)=0
-+ v(xota_ptat.mir)={c1an} v(xota_vbe.mir)={c1bn} v(xcore.qa)={qan} v(xcore.qb)={qbn}
+.nodeset v(gp)={gpn} v(g)={gn} v(vtriple)={vbn} v(vsingle)={vsn} v(rbe)={rbn} v(xloops.xstart.en)=0
++ v(xloops.xota_ptat.mir)={c1an} v(xloops.xota_vbe.mir)={c1bn} v(xloops.xcore.qa)={qan} v(xloops.xcore.qb)={qbn}

@@ -1,9 +1,11 @@
 // Conversions of the real-number front end under mt_ctrl, for the model's figures.
 `timescale 1ns / 1ps
 
-// Plusargs: +afe_params=PATH (the model's parameters), +mode=0|1 (fast or precise). The first
-// conversion after reset is printed as "mu = MU/65536" and "t_valid_us"; a FAULT, or no VALID
-// within the clock count of two precise conversions, ends the run with an error.
+// Plusargs: +afe_params=PATH (the model's parameters), +mode=0|1 (fast or precise), and optionally
+// +count_log=PATH (the counts, as the d_cosim wrapper logs them) and +vc_log=PATH (vc at every
+// clock edge, time in ns). The first conversion after reset is printed as "mu = MU/65536" and
+// "t_valid_us"; a FAULT, or no VALID within the clock count of two precise conversions, ends the
+// run with an error.
 module model_conversion;
 
     localparam real HALF_PERIOD = 25.0;
@@ -21,6 +23,10 @@ module model_conversion;
     logic        valid;
     logic        fault;
     int          mode_arg;
+    string       vc_path;
+    integer      vc_file = 0;
+    logic        finished;
+    logic        counting;
 
     mt_ctrl control (
         .clk   (clk),
@@ -46,6 +52,36 @@ module model_conversion;
         .swap (swap),
         .cmp  (cmp)
     );
+
+    // COUNT AND VC LOGS
+    mt_ctrl_log count_log (
+        .clk             (clk),
+        .reset_n         (control.reset_n),
+        .pm              (pm),
+        .opening         (control.charge_start && (control.state_end || control.sequencer.restart)),
+        .opening_state   (control.sequencer.restart ? 2'd0 : control.sequencer.next_state),
+        .opening_counted (!control.sequencer.restart && (control.counted || control.conversion_start)),
+        .closing         (control.state_end && control.counted),
+        .dem_state       (control.dem_state),
+        .charge_total    (control.charge_total),
+        .discharge_total (control.discharge_total),
+        .mu              (mu),
+        .valid           (valid),
+        .fault           (fault),
+        .finished        (finished),
+        .counting        (counting)
+    );
+
+    initial
+        if ($value$plusargs("vc_log=%s", vc_path)) begin
+            vc_file = $fopen(vc_path, "w");
+            if (vc_file == 0)
+                $fatal(1, "model_conversion: cannot write %s", vc_path);
+        end
+
+    always @(posedge clk)
+        if (vc_file != 0)
+            $fdisplay(vc_file, "%0.3f %0.9f", $realtime, front_end.vc_now());
 
     always #(HALF_PERIOD) clk = ~clk;
 

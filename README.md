@@ -33,7 +33,11 @@ the routed netlist as transistors. doc/datasheet.md is the macro's datasheet.
      │  mt_ctrl: synchronisers · PM register · DEM sequencer · gated tick counters · divider
      └── CLK, RST_N, MODE in · PM, MU[15:0], VALID, FAULT out
 
-The blocks are in cells/, one subcircuit a file, and cells/mt_afe.spice connects them. The logic is
+The blocks are in cells/, one subcircuit a file. cells/mt_loops.spice connects the bias, the PTAT
+core, the start-up, both OTAs and the VBE-to-current converter, with each OTA's output and the gate
+that it drives as separate ports. cells/mt_afe.spice joins them and adds the integrator, the
+comparator and the level shifters, and every loop bench (loop_pm, ota_offset, ratio, the model's
+block runs) opens them on the same netlist. The logic is
 in rtl/. Every level shifter comes up in the logic's reset state (DEM state 0, charging), so none of
 them flips once VDDD becomes valid.
 
@@ -154,7 +158,19 @@ is formed from the state ratios X = N_d / N_c as
     T = a·mu + b + c2·(mu − mu0)²
 
 The constants a, b, c2 and mu0 are in scripts/conversion_constants.txt, which scripts/fit.tcl
-generated from typical schematic runs (`make fit`). The logic's serial divider forms X of each state
+generated from typical transistor runs (`make fit`).
+
+A state's counts balance the charge on C only up to what is left on it when the state ends, which is
+up to about one tick of either slope. Over a fast conversion that moves X̄ by up to 1/(4·N_c), about
+±0.3 C. The conversion benches therefore print, beside the counted mu that the product reads, a mu
+corrected for it (mu_corr). Each state's X takes vc at the charge start that opens the state and at
+the one that closes it, in ticks of that state's discharge slope:
+
+    X = (N_d + (vc_close − vc_open) / (slope_d · T_clk)) / N_c
+
+scripts/mu.tcl forms it from the count log and vc of a transistor run, and from the same log and vc
+of the model's run. The fit of the constants and the project rows fit_* and model_trim_* use the
+corrected figures. The locked rows keep the counted ones. The logic's serial divider forms X of each state
 while the next one counts, and MU[15:0] = X̄/(1 + X̄) after the last state (sixteen DEM cycles in
 precise mode). The whole-circuit benches read MU from the logic, and scripts/mu.tcl checks it
 against the same ratio formed from the counts that the logic reports.
@@ -195,6 +211,9 @@ signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending
 `make crossings` runs every block bench and the start-up bench once at the crossings of
 crossings/makotherm_crossings.toml (doc/crossings.md has the results). `make fit` refits the fixed
 conversion constants from typical conversions at five temperatures (fit/makotherm_fit.toml).
+`make budget` runs model_precise at tt with mismatch in one group of devices at a time, 10 samples
+a group (budget/makotherm_budget.toml), and writes the spread of the precise-mode error by group
+to build/budget/budget.md.
 `make area` estimates the device area of the blocks outside the drawn core, and
 `make datasheet-plots SPEC=build/signoff/makotherm/spec` draws the datasheet's plots from the logs
 of one signoff run. `make clean` removes build/.

@@ -16,6 +16,9 @@ kept outside signoff/ so that CI does not run it.
   bench took vc from mt_integrator, and the start-up's four at 04:41 UTC on the drawn core.
 - After that run, the integrator bench's static DEM lines were changed from plain 1 kohm resistors
   to rppd, and its five runs were repeated with the same figures.
+- The comparator and integrator benches later took the loops from cells/mt_loops.spice, the same
+  netlist that mt_afe holds, in place of a bench copy with stand-in loads and a second mt_bias and
+  mt_vbe_conv. Their tt rows were run again and gave the same figures.
 - The netlists are schematic (transistors with the estimated wire loads, no layout). They come from
   commit 25ed61e plus the cell changes that were uncommitted in the work tree at that time: mt_comp
   with its vss port, mt_lvlup with its power-up preset and the output inverters sized below, and the
@@ -43,9 +46,9 @@ pull-downs are driven from 1.08 V.
 
 | bench | block | drive | load | figures |
 |---|---|---|---|---|
-| comparator | mt_comparator, biased by an mt_bias of its own | mt_integrator on its own capacitor, biased by the running loops (ref_loops in DEM state 0, ibe from a second mt_vbe_conv) and steered by PM through an sg13g2_buf_1 and mt_lvlup. vc starts near 0 V, charges from 0.2 to 4.2 us and then discharges. | mt_lvldn and the 10 fF route of cmph as in mt_afe, with an sg13g2_buf_1 standing for the synchroniser's input | vth_high_v, vth_low_v, hysteresis_v, delay_rise_ns, delay_fall_ns, delay_rise_vddd_ns, delay_fall_vddd_ns, idd_ua |
+| comparator | mt_comparator, biased from the comparator output of mt_bias in mt_loops | mt_integrator on its own capacitor, biased by the running loops (mt_loops in DEM state 0) and steered by PM through an sg13g2_buf_1 and mt_lvlup. vc starts near 0 V, charges from 0.2 to 4.2 us and then discharges. | mt_lvldn and the 10 fF route of cmph as in mt_afe, with an sg13g2_buf_1 standing for the synchroniser's input | vth_high_v, vth_low_v, hysteresis_v, delay_rise_ns, delay_fall_ns, delay_rise_vddd_ns, delay_fall_vddd_ns, idd_ua |
 | lvlup | mt_lvlup, preset as the PM shifter | sg13g2_buf_1 on VDDD | the four steering-switch gates of mt_integrator (channels at 1.3 V) and 10 fF on each output | delay_{out,outb}_{rise,fall}_ns, skew_outb_ns, skew_out_ns |
-| integrator | mt_integrator | gp and vcp from ref_loops in DEM state 0, ibe from a second mt_vbe_conv on the loop's gate g, and int and intb from mt_lvlup behind an sg13g2_buf_1 | vc held by a source | i_charge_ua, i_discharge_ua, current_ratio, the held figures, and the copies' headroom |
+| integrator | mt_integrator | gp, vcp and ibe from mt_loops in DEM state 0, and int and intb from mt_lvlup behind an sg13g2_buf_1 | vc held by a source | i_charge_ua, i_discharge_ua, current_ratio, the held figures, and the copies' headroom |
 | bias | mt_bias | VDDA swept from 2.95 to 3.65 V | each output into the 2/8 um PMOS diode that takes it in mt_ota or mt_comparator | ib_*_{3v0,3v3,3v6}_ua, slope_*_pct_per_v, vcp_*_v |
 | startup | whole circuit | benches/startup.tcl, as in signoff/makotherm.toml | | t_start_us |
 

@@ -191,3 +191,44 @@ from schematic runs with the drawn core extracted, unless the entry says otherwi
   grew to 24 bits, so it no longer applied and signoff's fault check stopped with an error. It was
   made again against the current divider, and logic_tb reports 6 errors on the patched copy.
 
+
+## Measurements for the accuracy work
+
+- **Charge left on C.** A state's counts balance the charge on C only up to what is left on it when
+  the state closes, up to about one tick of either slope, so X̄ of a fast conversion carried up to
+  1/(4·N_c), about ±0.3 C. At tt the counted readings lay −0.18, −0.03 and +0.06 C from the
+  corrected ones at −40, 27 and 125 C, enough to fail a ±0.3 C row on tick noise alone. conv_fast
+  and the model now print mu corrected for it (vc at the charge starts that open and close each
+  counted state, in ticks of that state's discharge slope), and the fit and the fit and agreement
+  rows use it.
+- **Constants from the first cut.** The conversion constants were fitted before the cascodes and the
+  level-shifter presets, and the part without mismatch read −0.19 and +0.44 C at −40 and 125 C
+  after the trim at tt. `make fit` on the corrected conversions leaves residuals of +0.021, −0.043,
+  0.000, +0.046 and −0.024 C at −40, 0, 27, 85 and 125 C, and the rows fit_cold, fit_room and
+  fit_hot hold them at ±0.3 C.
+- **Model with self-heating at −40 C.** The transistor conversions at −40 C run without
+  self-heating, but the model's block runs kept it, so the two were not alike there. The model's
+  −40 C parameters now come from block runs on the same netlist without self-heating.
+- **Loop benches on a copy of the wiring.** benches/ref_loops.spice repeated the loops with their
+  own start-up line and stand-in integrator copies, so a change to mt_afe never reached loop_pm,
+  ota_offset or the model's block runs. cells/mt_loops.spice is now the one netlist of the loops.
+  The ratio bench on it costs about 6 CPU minutes for 30 samples in place of 2.7, because every
+  operating point now solves the whole loops.
+- **A conversion that stopped on its time step.** With the loops in their own subcircuit, the
+  devices of the whole circuit come in another order, and the ss_cold conversion at 27 C stopped
+  at 21.3 us with 'timestep too small' in HBT QB. The same deck with the wire loads in their old
+  place, and the same deck at reltol 5e-5, both converted, with counts within one tick of each
+  other. conv_fast now runs a conversion that stops on its time step once more at reltol 5e-5.
+- **Two mismatch samples in one model sample.** The model's DC and steering block runs are two
+  ngspice sessions with the same seed, but their netlists differed, and the kit draws one value per
+  device in the order of expansion. So a device of the steering run had another draw than the same
+  device of the DC run, and the steering figures, divided by the DC currents, mixed two samples.
+  With mismatch on the follower of mt_vbe_conv alone, the DC I_BE stayed the same to 6 digits while
+  the steering run's discharge factor spread from 0.954 to 0.976, which gave 1.37 C sigma untrimmed
+  at 27 C and 0.30 C after the trim at 125 C, a term that the circuit does not have. The steering
+  deck now holds the DC deck's front-end lines, in the same order and ahead of everything else that
+  draws, and model_params.tcl refuses decks whose front ends differ. The two sessions then agree on
+  gp, g, vsingle, vtriple, vcp and the comparator's reference to 9 digits. model_precise at tt went from 1.68 to 1.17 C, and at ff_hot from
+  2.63 to 1.67 C (mean + 3 sigma of 30 samples). The steering run now simulates the whole loops and
+  costs about 1.8 times as much.
+
