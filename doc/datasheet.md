@@ -99,6 +99,34 @@ Figures of the blocks inside, from the same run:
 | phase margin of the VBE-to-current loop | every corner, −40 to 125 C | 79.4 | degrees | schematic |
 | model against transistors, fast-mode mu | every corner, −40, 27, 125 C | −0.21 | % | model and schematic |
 
+## Precise-mode error by source
+
+`make budget` runs model_precise at tt with mismatch in one group of devices at a time, 10 samples
+a group, and gives the spread of the untrimmed error at 27 C and of the errors after the 27 C
+offset trim at 125 and −40 C. The table below is from the run on the files of commit 0a289ed,
+2026-12-22 at 23:35 UTC (model, with parameters from block runs at each sample).
+
+| group | devices | σ untrimmed, 27 C (C) | σ trimmed, 125 C (C) | σ trimmed, −40 C (C) |
+|---|---|---|---|---|
+| junctions QA and QB | 4 | 0.443 | 0.291 | 0.157 |
+| resistors (R_PTAT, R_BE, gate lift, bias) | 73 | 0.214 | 0.050 | 0.045 |
+| I_PTAT copy and both I_BE mirrors | 10 | 2.891 | 0.240 | 0.245 |
+| both OTAs | 16 | 0.025 | 0.051 | 0.047 |
+| core units and switches | 30 | 0.184 | 0.075 | 0.054 |
+| comparator, level shifters, steering and dumps | 40 | 0.095 | 0.062 | 0.039 |
+| the rest (bias, start-up, follower, capacitors) | 18 | 0.080 | 0.073 | 0.041 |
+| root sum of squares | | 2.941 | 0.403 | 0.308 |
+
+The copies and mirrors outside DEM scale X, so they set the untrimmed spread, and the offset trim
+removes most of it. After the trim the junctions' Is and the copies lead at 125 C, and the copies
+at −40 C. No MOS term other than the copies stands out: the OTAs, the core's units and switches,
+the comparator and the rest lie between 0.05 and 0.08 C at 125 C, near the 0.06 C at 125 C that a run
+with the mismatch of every device of the netlist off gave before the fix below (what is left there
+is the bench's own kit devices and the 16-bit result). An earlier
+budget showed a further 0.32 C at 125 C on the follower of mt_vbe_conv alone. That came from the
+model's DC and steering runs drawing the follower's mismatch twice (doc/failures.md), and it is
+gone.
+
 ## Conversion timing
 
 The comparator's edges are synchronised to CLK, and PM changes one clock after a synchronised
