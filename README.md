@@ -53,100 +53,102 @@ and `make layout-png` renders the picture.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit 901424b, started
-2026-12-22 at 18:19 UTC on 8 cores, with an empty HOME. It ended SIGNOFF OPEN for makotherm (every
-failing item is in signoff/pending) and SIGNOFF PASS for makotherm_core, and the own tests ended
-"277 passed, 0 failed". Transistor figures are schematic runs of the transistor netlists with
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 0a289ed, started
+2026-12-23 at 00:35 UTC on 8 cores, with an empty HOME. It ended SIGNOFF FAIL for makotherm, on
+precise_inaccuracy_ss_cold alone, which e13aa2c lists in signoff/pending with the reason, and
+SIGNOFF PASS for makotherm_core, and the own tests ended
+"354 passed, 0 failed". Transistor figures are schematic runs of the transistor netlists with
 estimated wire loads, with the drawn PTAT core extracted (capacitance only) in every bench that
-holds it. ratio_error of makotherm_core is on the extracted core alone. Model figures are the
-real-number model with parameters from block runs at the same corner. doc/datasheet.md takes its
-figures from the same run.
+holds it. ratio_error of makotherm_core is on the extracted core with the rest of the loops as
+schematics. Model figures are the real-number model with parameters from block runs at the same
+corner and mismatch sample.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| precise_inaccuracy (model, 27 C offset trim, 3 sigma of 30 samples) | at most 2.5 C | 1.676 C | tt | met |
-| precise_inaccuracy_ss_cold, _ff_hot (project rows, same at the slow and fast corners) | at most 2.5 C | 1.952 / 2.627 C | ss_cold / ff_hot | met / unmet (signoff/pending) |
-| precise_nominal (project row, model without mismatch) | at most 2.5 C | 0.436, 0.675, 1.009 C | tt, ss_cold, ff_hot | met |
-| precise_inaccuracy_1c (stretch, model, 27 C trim of the PTAT gain) | at most 1.0 C | 1.744 C | tt | missed (stretch, gates nothing) |
-| precise_resolution (stretch, model, estimate from .noise) | at most 0.03 C | 0.0265 C | ff_hot | met |
-| model_agreement_cold, _room, _hot (model's fast-mode mu against the transistors') | within ±0.3 % | −0.209 % | ff_hot, −40 C | met |
-| fast_reading_cold (trimmed at own 27 C) | within ±3 C | −0.626 C | ff_hot, −40 C | met |
-| fast_reading_hot (trimmed at own 27 C) | within ±3 C | 1.012 C | ff_hot, 125 C | met |
-| ratio_error (3:1 ratio after DEM, 3 sigma, 30 samples, extracted core) | within ±0.15 % | −0.040 % | tt, 27 C | met |
+| precise_inaccuracy (model, 27 C offset trim, 3 sigma of 30 samples) | at most 2.5 C | 1.169 C | tt | met |
+| precise_inaccuracy_ss_cold, _ff_hot (project rows, same at the slow and fast corners) | at most 2.5 C | 2.514 / 1.668 C | ss_cold / ff_hot | unmet (signoff/pending) / met |
+| precise_nominal (project row, model without mismatch) | at most 2.5 C | 0.136, 1.120, 0.709 C | tt, ss_cold, ff_hot | met |
+| precise_inaccuracy_1c (stretch, model, 27 C trim of the PTAT gain) | at most 1.0 C | 1.121 C | tt | missed (stretch, gates nothing) |
+| precise_resolution (stretch, model, estimate from .noise) | at most 0.03 C | 0.0264 C | ff_hot | met |
+| model_agreement_cold, _room, _hot (model's fast-mode mu against the transistors') | within ±0.3 % | −0.148 % | ff_hot, −40 C | met |
+| model_trim_cold, _hot (project rows: model's corrected, trimmed reading minus the transistors') | within ±0.3 C | +0.146 C | tt, 125 C | met |
+| fast_reading_cold (trimmed at own 27 C) | within ±3 C | 0.630 C | ss_cold, −40 C | met |
+| fast_reading_hot (trimmed at own 27 C) | within ±3 C | −1.062 C | ss_cold, 125 C | met |
+| fit_cold, _room, _hot (project rows: corrected, untrimmed reading at tt) | within ±0.3 C | +0.021, 0.000, −0.024 C | tt | met |
+| ratio_error (3:1 ratio after DEM, 3 sigma, 30 samples, extracted core) | within ±0.15 % | 0.024 % | tt, 27 C | met |
 | ota_offset (residual after swap, 3 sigma, 30 samples) | within ±60 uV | 5.74 uV | tt, 125 C | met |
 | pm_ptat (worst of the four DEM states) | at least 55° | 66.3° | ff_hot, −40 C | met |
 | pm_vbe (worst of the four DEM states) | at least 55° | 79.4° | ff_hot, 125 C | met |
 | startup (to 1 % after a 10 us ramp) | at most 50 us | 2.52 us | ss_cold, 125 C | met |
 | supply_current (VDDA 25.42 + VDDD front end 0.02 + routed logic 25.55) | at most 60 uA | 50.99 uA | tt | met |
-| function_tt_cold, _room, _hot (untrimmed) | within ±5 C | −0.207, 0.055, 0.524 C | tt | met |
-| conversion_time_cold, _room, _hot | 40 to 100 us | 60.3 to 71.9 us | all corners | met |
-| supply_trim_low, _high (project rows: trim at 3.3 V, read at 3.0/3.6 V) | within ±2.5 C | −0.982 / +0.690 C | tt, 27 C | met |
+| function_tt_cold, _room, _hot (untrimmed, counted) | within ±5 C | −0.160, −0.033, 0.037 C | tt | met |
+| conversion_time_cold, _room, _hot | 40 to 100 us | 60.2 to 71.9 us | all corners | met |
+| supply_trim_low, _high (project rows: trim at 3.3 V, read at 3.0/3.6 V) | within ±2.5 C | −0.979 / +0.688 C | tt, 27 C | met |
 | logic_bench, logic_reset (logic_tb in Icarus around the model) | 0 | 0 errors, 0 unknown bits | | met |
 | flow_violations, flow_setup, flow_hold (routed mt_ctrl, 5 % derate) | 0, at least 0 | 0, 38.19 ns, 0.108 ns | slow / fast Liberty | met |
 | faults model_ra_one_bar, logic_stale_mode | caught | caught by precise_nominal and logic_bench | | met |
 | faults startup_cut, startup_wrong_side | caught | not caught | | listed misses (signoff/pending) |
 | makotherm_core: DRC, LVS, layout fault core_steering_via | | 0 errors, match, caught by LVS | | met |
 
-Fast-mode conversions of that run, with the model's mu from its own block runs at the same corner.
-The untrimmed corner errors of about ±2 to ±4 C are the process and junction shift that the
-one-point trim at each corner's own 27 C conversion removes.
+Fast-mode conversions of that run. mu is the logic's counted result, which the locked rows judge,
+and mu_corr the same conversion corrected for the charge left on C, which the fit and the
+project rows fit_* and model_trim_* use. The model's figures come from its own block runs at the
+same corner, without self-heating at −40 C as the transistor conversion there.
 
-| corner | T (C) | mu | model mu | untrimmed error (C) | trimmed error (C) | t_conv (us) | reset to reading (us) |
-|---|---|---|---|---|---|---|---|
-| tt | −40 | 0.36888 | 0.36865 | −0.207 | −0.262 | 69.35 | 85.90 |
-| tt | 27 | 0.45932 | 0.45883 | 0.055 | (trim point) | 64.55 | 80.65 |
-| tt | 125 | 0.58279 | 0.58266 | 0.524 | 0.469 | 65.25 | 82.70 |
-| ss_cold | −40 | 0.36545 | 0.36493 | −2.680 | 0.454 | 71.90 | 88.40 |
-| ss_cold | 27 | 0.45515 | 0.45474 | −3.134 | (trim point) | 67.65 | 83.85 |
-| ss_cold | 125 | 0.57750 | 0.57730 | −3.856 | −0.722 | 67.65 | 85.05 |
-| ff_hot | −40 | 0.37225 | 0.37148 | 2.227 | −0.626 | 65.65 | 82.05 |
-| ff_hot | 27 | 0.46297 | 0.46272 | 2.853 | (trim point) | 60.60 | 76.20 |
-| ff_hot | 125 | 0.58682 | 0.58655 | 3.865 | 1.012 | 60.30 | 76.75 |
+| corner | T (C) | mu | mu_corr | model mu_corr | untrimmed error, corrected (C) | trimmed error, counted (C) | trimmed error, corrected (C) | t_conv (us) |
+|---|---|---|---|---|---|---|---|---|
+| tt | −40 | 0.368881 | 0.369132 | 0.368791 | +0.021 | −0.126 | +0.021 | 69.35 |
+| tt | 27 | 0.459320 | 0.459364 | 0.458988 | 0.000 | (trim point) | (trim point) | 64.55 |
+| tt | 125 | 0.582794 | 0.582720 | 0.582548 | −0.024 | +0.070 | −0.024 | 65.25 |
+| ss_cold | −40 | 0.365448 | 0.365476 | 0.365485 | −2.609 | +0.630 | +0.701 | 71.90 |
+| ss_cold | 27 | 0.455093 | 0.455026 | 0.454957 | −3.310 | (trim point) | (trim point) | 67.55 |
+| ss_cold | 125 | 0.577499 | 0.577470 | 0.577317 | −4.345 | −1.062 | −1.035 | 67.65 |
+| ff_hot | −40 | 0.372238 | 0.372505 | 0.372102 | +2.454 | −0.496 | −0.390 | 65.65 |
+| ff_hot | 27 | 0.462967 | 0.463080 | 0.462645 | +2.843 | (trim point) | (trim point) | 60.60 |
+| ff_hot | 125 | 0.586960 | 0.586936 | 0.586632 | +3.455 | +0.717 | +0.612 | 60.20 |
 
-The −40 C conversions run both junctions without self-heating (selft = 0), because the kit's thermal
-network stalled a cold conversion (doc/failures.md). The two junctions differ by about 16 mK, about
-0.1 C after the trim. The other conversions and the model's block runs keep self-heating.
+The ss_cold conversion at 27 C stopped on its time step at reltol 1e-4 and was run again at
+5e-5, as conv_fast does for that fault (doc/failures.md). The −40 C conversions run both junctions
+without self-heating (selft = 0), because the kit's thermal network stalled a cold conversion. The
+two junctions differ by about 16 mK, about 0.1 C after the trim.
 
-Precise mode is judged on the model. At ff_hot the part without mismatch already has 1.0 C at
-125 C after the offset trim, because the fast corner's bipolar models raise the junctions' Is by
-1.26 times, which moves VBE in proportion to absolute temperature. Junction mismatch then takes the
-3-sigma figure to 2.63 C.
+Precise mode is judged on the model. The offset trim leaves each corner's junction Is as a slope
+over temperature: hbt_bcs raises Is by 1.26 times and hbt_wcs lowers it to 0.74 times, which moves
+VBE in proportion to absolute temperature. With the constants fitted at tt, the part without
+mismatch keeps 0.71 C at ff_hot and 1.12 C at ss_cold, and junction and copy mismatch take ss_cold
+to 2.51 C. The budget by source is in doc/datasheet.md.
 
 ## CPU time
 
-The same CI run took 29.9 minutes of wall time on 8 cores and 137.5 CPU minutes (user 136.1, system
-1.4, from `time` around `.ci/run`), against a budget of 180 CPU minutes. On a 2-core machine that is
-about 69 minutes, within CI's limit of 120. Each bench's share was sampled from /proc every 2 s
-during the run by `tclsh scripts/cpu_table.tcl sample`, and summed by
-`tclsh scripts/cpu_table.tcl table`. That run's sampler knew the simulators only, so the flow's
-share is read from the CPU times in its own logs (build/flow/logs), and the last row is the rest of
-the total. A second run on a fresh clone of 994622e, which changed documents and the sampler's tool
-names only, gave the same figures in 32.0 minutes of wall time and 150.6 CPU minutes (user 149.0,
-system 1.6), so the CPU time of one tree varies by about 10 % with the machine's load.
+The same CI run took 58.2 minutes of wall time on 8 cores and 334.4 CPU minutes (user 332.0,
+system 2.4, from `time` around `.ci/run`), against a budget of 180 CPU minutes. That is over the
+budget, and signoff/pending lists it. This machine ran the same benches about 1.5 times slower than
+the machine of the CI run of 901424b (137.5 CPU minutes) even when idle, and about 2.2 times slower
+under CI's load, so most of the rise is the machine. What the changes added, measured side by side
+on this machine, is about 1.76 times for model_precise, whose steering runs now hold the whole
+loops, about 2.3 times for ratio, 1.17 times for loop_pm, and one pair of block runs a corner for
+conv_fast. Each bench's share was sampled from /proc every 2 s during the run by
+`tclsh scripts/cpu_table.tcl sample`, and summed by `tclsh scripts/cpu_table.tcl table`. The last
+row is the rest of the total (build, layout, DRC, LVS, extraction, logic_tb, its fault, signoff and
+own tests).
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| conv_fast | 9 conversions (3 corners at −40, 27 and 125 C) and the model's block runs | 50.68 |
-| model_precise | 93 runs: 30 mismatch samples and the part without mismatch at each corner, about 0.23 CPU minutes a sample | 21.35 |
-| supply | 1 conversion (4.7) and 406 ns of the routed logic as transistors (16.3) | 21.03 |
-| conv_supply | 3 conversions (3.0, 3.3 and 3.6 V, tt) | 14.10 |
-| ota_offset | 90 samples (30 at −40, 27 and 125 C, tt) | 6.21 |
-| flow | the kit's stock OpenROAD flow for mt_ctrl, from its logs | 4.62 |
-| loop_pm | 9 runs of 4 DEM states each | 2.70 |
-| startup | 6 runs of 80 us | 1.66 |
-| fault startup_cut | 6 runs of 80 us | 1.59 |
-| ratio (makotherm) | 30 samples | 1.42 |
-| ratio (makotherm_core, extracted) | 30 samples | 1.29 |
-| fault startup_wrong_side (own test, clean and patched copy) | 2 runs of 80 us | 0.67 |
-| fault model_ra_one_bar | the part without mismatch at each corner | 0.62 |
-| model_noise | .noise at 3 corners | 0.60 |
-| build, layout, DRC, LVS, extraction, logic_tb, its fault, signoff and own tests | | 8.96 |
-| total | | 137.5 |
-
-The longest ngspice run was the supply bench's routed logic window, 16.3 CPU minutes, about 0.4 s
-of CPU a timepoint for its 1,481 cells (doc/failures.md). The −40 C conversions took 7.5 to 8.0 CPU
-minutes each and the other conversions 4.2 to 5.0, with trtol kept at 7 beside the XSPICE devices
-(`set xtrtol=7` in [spice] init).
+| conv_fast | 9 conversions (3 corners at −40, 27 and 125 C, one run again at reltol 5e-5) and the model's block runs | 117.75 |
+| model_precise | 93 runs: 30 mismatch samples and the part without mismatch at each corner | 78.30 |
+| supply | 1 conversion and 406 ns of the routed logic as transistors | 38.80 |
+| conv_supply | 3 conversions (3.0, 3.3 and 3.6 V, tt) | 32.76 |
+| ota_offset | 90 samples (30 at −40, 27 and 125 C, tt) | 13.62 |
+| loop_pm | 9 runs of 4 DEM states each | 6.57 |
+| ratio (makotherm) | 30 samples | 5.93 |
+| ratio (makotherm_core, extracted) | 30 samples | 4.38 |
+| startup | 6 runs of 80 us | 4.07 |
+| fault startup_cut | 6 runs of 80 us | 2.65 |
+| fault model_ra_one_bar | the part without mismatch at each corner | 1.76 |
+| model_noise | .noise at 3 corners | 1.26 |
+| fault startup_wrong_side (own test, clean and patched copy) | 2 runs of 80 us | 1.07 |
+| flow, build, layout, DRC, LVS, extraction, logic_tb, its fault, signoff and own tests | | 25.48 |
+| total | | 334.4 |
 
 ## Conversion
 

@@ -51,9 +51,9 @@ four-state cycle. A fast conversion is one DEM cycle (about 64 us) and a precise
 
 ## Electrical characteristics
 
-Every figure below comes from one CI run, `.ci/run` on a fresh clone of commit 901424b, started
-2026-12-22 at 18:19 UTC on 8 cores with an empty HOME (SIGNOFF OPEN for makotherm, SIGNOFF PASS for
-makotherm_core). The source column says what was simulated: the real-number model, the schematic
+Every figure below comes from one CI run, `.ci/run` on a fresh clone of commit 0a289ed, started
+2026-12-23 at 00:35 UTC on 8 cores with an empty HOME (SIGNOFF PASS for makotherm_core; SIGNOFF
+FAIL for makotherm on precise_inaccuracy_ss_cold alone, which signoff/pending now lists). The source column says what was simulated: the real-number model, the schematic
 (transistor netlists with estimated wire loads and the drawn PTAT core extracted), the extracted
 core alone, or the routed logic.
 
@@ -65,17 +65,18 @@ core alone, or the routed logic.
 | supply current, VDDA + VDDD | 3.3 V, 1.2 V, 27 C, tt | | 50.99 | | uA | schematic with the routed logic as transistors |
 | of which VDDA | 3.3 V, 27 C, tt | | 25.42 | | uA | schematic |
 | of which logic on VDDD | 1.2 V, 27 C, tt | | 25.55 | | uA | routed logic as transistors (18.55 counting, 7.00 dividing) |
-| precise-mode inaccuracy, offset trim at 27 C, 3 sigma over 30 mismatch samples | tt | | | 1.68 | C | model |
-| | ss_cold | | | 1.95 | C | model |
-| | ff_hot | | | 2.63 | C | model, over the specification's 2.5 C (see below) |
-| precise-mode inaccuracy, part without mismatch, offset trim at 27 C | tt, ss_cold, ff_hot | | | 0.44, 0.68, 1.01 | C | model |
-| precise-mode inaccuracy, trim of the PTAT gain at 27 C, 3 sigma | tt | | | 1.74 | C | model |
-| fast-mode reading error, trimmed at each corner's own 27 C conversion | −40 and 125 C, every corner | −0.72 | | 1.01 | C | schematic |
-| fast-mode reading error, untrimmed, nominal conversion | −40, 27, 125 C, tt | −0.21 | | 0.52 | C | schematic |
-| untrimmed spread over corners | −40 to 125 C | −3.86 | | 3.87 | C | schematic |
+| precise-mode inaccuracy, offset trim at 27 C, 3 sigma over 30 mismatch samples | tt | | | 1.17 | C | model |
+| | ss_cold | | | 2.51 | C | model, over the specification's 2.5 C (see below) |
+| | ff_hot | | | 1.67 | C | model |
+| precise-mode inaccuracy, part without mismatch, offset trim at 27 C | tt, ss_cold, ff_hot | | | 0.14, 1.12, 0.71 | C | model |
+| precise-mode inaccuracy, trim of the PTAT gain at 27 C, 3 sigma | tt | | | 1.12 | C | model |
+| fast-mode reading error, trimmed at each corner's own 27 C conversion | −40 and 125 C, every corner | −1.06 | | 0.72 | C | schematic |
+| fast-mode reading error, untrimmed, nominal conversion | −40, 27, 125 C, tt | −0.16 | | 0.04 | C | schematic |
+| the same, corrected for the charge left on C | −40, 27, 125 C, tt | −0.02 | | 0.02 | C | schematic |
+| untrimmed spread over corners | −40 to 125 C | −4.32 | | 3.47 | C | schematic |
 | reading shift with VDDA, trimmed at 3.3 V | 3.0 V and 3.6 V, 27 C, tt | −0.98 | | 0.69 | C | schematic |
-| precise-mode resolution, rms | tt, ss_cold, ff_hot | | 0.025 | 0.027 | C | model, an estimate from .noise |
-| fast conversion time, charge start to VALID | every corner, −40 to 125 C | 60.3 | | 71.9 | us | schematic |
+| precise-mode resolution, rms | tt, ss_cold, ff_hot | | 0.025 | 0.026 | C | model, an estimate from .noise |
+| fast conversion time, charge start to VALID | every corner, −40 to 125 C | 60.2 | | 71.9 | us | schematic |
 | precise conversion time | every corner, −40 to 125 C | 0.96 | | 1.15 | ms | sixteen times the fast time, not simulated on transistors |
 | reset release to first VALID, fast mode | every corner, −40 to 125 C | 76.2 | | 88.4 | us | schematic |
 | PTAT loop start-up to 1 % after a 10 us supply ramp | −40 and 125 C, every corner | | | 2.52 | us | schematic |
@@ -83,21 +84,23 @@ core alone, or the routed logic.
 | logic setup slack at 20 MHz, 5 % derate | slow Liberty (1.08 V, 125 C) | 38.19 | | | ns | routed logic, OpenROAD |
 | logic hold slack, 5 % derate | fast Liberty (1.32 V, −40 C) | 0.108 | | | ns | routed logic, OpenROAD |
 
-The precise-mode figure at ff_hot misses 2.5 C. The fast corner's bipolar models raise the
-junctions' saturation current by 1.26 times, which moves VBE in proportion to absolute temperature.
-A one-point offset trim cannot remove that, so the part without mismatch keeps 1.0 C at 125 C, and
-junction mismatch adds about 0.5 C sigma. The specification's own row, which samples mismatch at
-the typical corner, is met (1.68 C).
+The precise-mode figure at ss_cold misses 2.5 C. The corners' bipolar models move the junctions'
+saturation current (1.26 times at ff_hot, 0.74 times at ss_cold), which moves VBE in proportion to
+absolute temperature. A one-point offset trim cannot remove that, so with the conversion constants
+fitted at tt the part without mismatch keeps 1.12 C at ss_cold and 0.71 C at ff_hot, and mismatch
+adds the rest. The specification's own row, which samples mismatch at the typical corner, is met
+(1.17 C).
 
 Figures of the blocks inside, from the same run:
 
 | parameter | condition | worst | unit | source |
 |---|---|---|---|---|
-| 3:1 current-ratio error after the four DEM states, 3 sigma | 27 C, tt, 30 samples | −0.040 | % | extracted core |
+| 3:1 current-ratio error after the four DEM states, 3 sigma | 27 C, tt, 30 samples | 0.024 | % | extracted core |
 | OTA residual offset after input swapping, 3 sigma | −40, 27, 125 C, tt, 30 samples | 5.74 | uV | schematic |
 | phase margin of the PTAT loop | every corner, −40 to 125 C | 66.3 | degrees | schematic |
 | phase margin of the VBE-to-current loop | every corner, −40 to 125 C | 79.4 | degrees | schematic |
-| model against transistors, fast-mode mu | every corner, −40, 27, 125 C | −0.21 | % | model and schematic |
+| model against transistors, fast-mode mu | every corner, −40, 27, 125 C | −0.15 | % | model and schematic |
+| model against transistors, corrected reading after each one's own 27 C trim | every corner, −40 and 125 C | 0.15 | C | model and schematic |
 
 ## Precise-mode error by source
 

@@ -205,7 +205,11 @@ from schematic runs with the drawn core extracted, unless the entry says otherwi
   level-shifter presets, and the part without mismatch read −0.19 and +0.44 C at −40 and 125 C
   after the trim at tt. `make fit` on the corrected conversions leaves residuals of +0.021, −0.043,
   0.000, +0.046 and −0.024 C at −40, 0, 27, 85 and 125 C, and the rows fit_cold, fit_room and
-  fit_hot hold them at ±0.3 C.
+  fit_hot hold them at ±0.3 C. The refit took the part without mismatch from 0.54 to 0.14 C at tt
+  and from 1.12 to 0.71 C at ff_hot, but from 0.73 to 1.12 C at ss_cold (the same model runs read
+  with both sets of constants), because the old curvature had partly hidden the slope that the
+  slow corner's junction Is leaves after the offset trim. precise_inaccuracy_ss_cold then missed
+  2.5 C (2.51 C in the CI run of 0a289ed) and stands in signoff/pending.
 - **Model with self-heating at −40 C.** The transistor conversions at −40 C run without
   self-heating, but the model's block runs kept it, so the two were not alike there. The model's
   −40 C parameters now come from block runs on the same netlist without self-heating.
