@@ -57,7 +57,9 @@ Every figure below comes from one run of `.ci/run` on a fresh clone of commit 0a
 2026-12-23 at 00:35 UTC on 8 cores, with an empty HOME. It ended SIGNOFF FAIL for makotherm, on
 precise_inaccuracy_ss_cold alone, which e13aa2c lists in signoff/pending with the reason, and
 SIGNOFF PASS for makotherm_core, and the own tests ended
-"354 passed, 0 failed". Transistor figures are schematic runs of the transistor netlists with
+"354 passed, 0 failed". A second run on a fresh clone of e13aa2c, started 01:52 UTC, gave the same
+figures, ended SIGNOFF OPEN for makotherm and exited 0 in 56.6 minutes of wall time and 321.9 CPU
+minutes (user 319.6, system 2.3). Transistor figures are schematic runs of the transistor netlists with
 estimated wire loads, with the drawn PTAT core extracted (capacitance only) in every bench that
 holds it. ratio_error of makotherm_core is on the extracted core with the rest of the loops as
 schematics. Model figures are the real-number model with parameters from block runs at the same
