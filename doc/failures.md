@@ -197,13 +197,14 @@ from schematic runs with the drawn core extracted, unless the entry says otherwi
 - **Charge left on C.** A state's counts balance the charge on C only up to what is left on it when
   the state closes, up to about one tick of either slope, so X̄ of a fast conversion carried up to
   1/(4·N_c), about ±0.3 C. At tt the counted readings lay −0.18, −0.03 and +0.06 C from the
-  corrected ones at −40, 27 and 125 C, enough to fail a ±0.3 C row on tick noise alone. conv_fast
+  corrected ones at −40, 27 and 125 C (schematic, CI run of 0a289ed), enough to fail a ±0.3 C row on tick noise alone. conv_fast
   and the model now print mu corrected for it (vc at the charge starts that open and close each
   counted state, in ticks of that state's discharge slope), and the fit and the fit and agreement
   rows use it.
 - **Constants from the first cut.** The conversion constants were fitted before the cascodes and the
   level-shifter presets, and the part without mismatch read −0.19 and +0.44 C at −40 and 125 C
-  after the trim at tt. `make fit` on the corrected conversions leaves residuals of +0.021, −0.043,
+  after the trim at tt. `make fit` on the corrected conversions (schematic with the core extracted, run of 2026-12-22
+  at 22:47 UTC on the cells of 0a289ed) leaves residuals of +0.021, −0.043,
   0.000, +0.046 and −0.024 C at −40, 0, 27, 85 and 125 C, and the rows fit_cold, fit_room and
   fit_hot hold them at ±0.3 C. The refit took the part without mismatch from 0.54 to 0.14 C at tt
   and from 1.12 to 0.71 C at ff_hot, but from 0.73 to 1.12 C at ss_cold (the same model runs read
@@ -216,8 +217,8 @@ from schematic runs with the drawn core extracted, unless the entry says otherwi
 - **Loop benches on a copy of the wiring.** benches/ref_loops.spice repeated the loops with their
   own start-up line and stand-in integrator copies, so a change to mt_afe never reached loop_pm,
   ota_offset or the model's block runs. cells/mt_loops.spice is now the one netlist of the loops.
-  The ratio bench on it costs about 6 CPU minutes for 30 samples in place of 2.7, because every
-  operating point now solves the whole loops.
+  The ratio bench on it costs about 6.2 CPU minutes for 30 samples in place of 2.65 (both timed
+  side by side on this machine at tt), because every operating point now solves the whole loops.
 - **A conversion that stopped on its time step.** With the loops in their own subcircuit, the
   devices of the whole circuit come in another order, and the ss_cold conversion at 27 C stopped
   at 21.3 us with 'timestep too small' in HBT QB. The same deck with the wire loads in their old
@@ -233,6 +234,6 @@ from schematic runs with the drawn core extracted, unless the entry says otherwi
   deck now holds the DC deck's front-end lines, in the same order and ahead of everything else that
   draws, and model_params.tcl refuses decks whose front ends differ. The two sessions then agree on
   gp, g, vsingle, vtriple, vcp and the comparator's reference to 9 digits. model_precise at tt went from 1.68 to 1.17 C, and at ff_hot from
-  2.63 to 1.67 C (mean + 3 sigma of 30 samples). The steering run now simulates the whole loops and
+  2.63 to 1.67 C (model, mean + 3 sigma of 30 samples, CI runs of 901424b and 0a289ed). The steering run now simulates the whole loops and
   costs about 1.8 times as much.
 
