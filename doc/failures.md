@@ -204,7 +204,8 @@ from schematic runs with the drawn core extracted, unless the entry says otherwi
 - **Constants from the first cut.** The conversion constants were fitted before the cascodes and the
   level-shifter presets, and the part without mismatch read −0.19 and +0.44 C at −40 and 125 C
   after the trim at tt. `make fit` on the corrected conversions (schematic with the core extracted, run of 2026-12-22
-  at 22:47 UTC on the cells of 0a289ed) leaves residuals of +0.021, −0.043,
+  at 22:47 UTC on the netlist before the loops became a subcircuit, which 0a289ed keeps device for
+  device, and its CI run gives the same corrected mu at −40, 27 and 125 C) leaves residuals of +0.021, −0.043,
   0.000, +0.046 and −0.024 C at −40, 0, 27, 85 and 125 C, and the rows fit_cold, fit_room and
   fit_hot hold them at ±0.3 C. The refit took the part without mismatch from 0.54 to 0.14 C at tt
   and from 1.12 to 0.71 C at ff_hot, but from 0.73 to 1.12 C at ss_cold (the same model runs read
