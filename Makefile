@@ -10,7 +10,7 @@ export PYTHON_EXE
 RTL := $(sort $(wildcard rtl/*.sv))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build rtl flow layout layout-png sim startup-point crossings test signoff unit pending fit budget logic-tb area datasheet-plots clean
+.PHONY: all build rtl flow layout layout-png sim startup-point crossings test signoff unit pending fit tolerance yardstick budget logic-tb area datasheet-plots clean
 
 all: build
 
@@ -82,6 +82,37 @@ fit: build
 	tclsh scripts/fit.tcl scripts/conversion_constants.txt \
 	    "signoff sim conv_fit, corner tt, transistors with the PTAT core extracted, mu corrected for the charge left on C, at -40, 0, 27, 85 and 125 C" \
 	    $$(find build/signoff/makotherm_fit.sim.conv_fit -name conversion.txt | sort)
+
+# CHEAPER SIMULATOR SETTINGS
+# Every transient that may take a cheaper setting, at it and at the header's own, at every corner.
+# tolerance/settings.txt then holds the setting that each run of CI starts from. A cell change
+# reruns it, as it reruns make fit.
+TOLERANCE_OUT := build/signoff/makotherm_tolerance.sim.tolerance
+TOLERANCE_SUPPLY_OUT := build/signoff/makotherm_tolerance.sim.tolerance_supply
+
+tolerance: build
+	signoff sim tolerance/makotherm_tolerance.toml tolerance --corner tt,ss_cold,ff_hot -j 3
+	signoff sim tolerance/makotherm_tolerance.toml tolerance_supply --corner tt
+	tclsh scripts/tolerance.tcl tolerance/settings.txt build/tolerance/tolerance.md \
+	    "signoff sim tolerance at tt, ss_cold and ff_hot and tolerance_supply at tt on $$(git describe --always --dirty)" \
+	    $$(find $(TOLERANCE_OUT) $(TOLERANCE_SUPPLY_OUT) -name tolerance_rows.txt | sort)
+
+# YARDSTICK OF THE CPU BUDGET
+# conv_fast at tt on a fresh clone of the commit that the budget is scaled to, run alone on the
+# idle machine just before the CI run that it judges. CI stays within 8 times its CPU time.
+YARDSTICK_COMMIT := cb7f841
+YARDSTICK := build/yardstick
+
+yardstick:
+	rm -rf $(YARDSTICK)
+	git clone -q . $(YARDSTICK)/tree
+	cd $(YARDSTICK)/tree && git checkout -q $(YARDSTICK_COMMIT) && $(MAKE) --no-print-directory rtl layout > ../build.log 2>&1
+	{ echo "cores $$(nproc)"; echo "load before $$(cut -d' ' -f1-3 /proc/loadavg)"; } > $(YARDSTICK)/yardstick.txt
+	cd $(YARDSTICK)/tree && TIMEFORMAT="wall %R s, user %U s, system %S s" && \
+	    { time signoff sim signoff/makotherm.toml conv_fast --corner tt > ../conv_fast.log 2>&1 ; } 2>> ../yardstick.txt
+	echo "load after $$(cut -d' ' -f1-3 /proc/loadavg)" >> $(YARDSTICK)/yardstick.txt
+	@cat $(YARDSTICK)/yardstick.txt
+	@grep -q "err_hot_c" $(YARDSTICK)/conv_fast.log || { echo "make yardstick: conv_fast printed no figures"; exit 1; }
 
 # PRECISE-MODE ERROR BY SOURCE
 # model_precise at tt with mismatch in one group of devices at a time. BUDGET_CORES caps the

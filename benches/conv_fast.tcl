@@ -1,9 +1,9 @@
-# Command bench: fast conversions of the whole converter with its logic, three ngspice runs side by
-# side at the corner's process, supply and passives. By default they convert at -40, 27 and 125 C,
-# and the one-point trim is the 27 C run. With the argument "supply" they convert at 27 C and 3.0,
-# 3.3 and 3.6 V, and the trim is the 3.3 V run. With "fit" five runs convert at -40, 0, 27, 85 and
-# 125 C and print mu alone, for the fit of the conversion constants. Beside each counted mu the
-# bench prints mu corrected for the charge left on C (mu_corr), which the fit uses.
+# Command bench: fast conversions of the whole converter with its logic, ngspice runs side by side
+# at the corner's process, supply and passives. By default they convert at -40, 27 and 125 C, and
+# at tt also at 27 C and 3.0 and 3.6 V, and the one-point trim is the 27 C, 3.3 V run. With "fit"
+# five runs convert at -40, 0, 27, 85 and 125 C and print mu alone, for the fit of the conversion
+# constants. Beside each counted mu the bench prints mu corrected for the charge left on C
+# (mu_corr), which the fit uses.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts mu.tcl]
 source [file join $root scripts whole_circuit.tcl]
@@ -11,24 +11,24 @@ source [file join $root scripts run_ngspice.tcl]
 source [file join $root scripts model_params.tcl]
 
 set folder $env(SIGNOFF_DIR)
+set corner $env(SIGNOFF_CORNER)
 
 # POINTS
 # label, temperature, VDDA ("" keeps the corner's own)
 switch -- [lindex $argv 0] {
     "" {
         set points {cold -40 "" room 27 "" hot 125 ""}
+        if {$corner eq "tt"} {
+            lappend points low 27 3.0 high 27 3.6
+        }
         set trim_label room
-    }
-    supply {
-        set points {low 27 3.0 nominal 27 3.3 high 27 3.6}
-        set trim_label nominal
     }
     fit {
         set points {minus40 -40 "" 0 0 "" 27 27 "" 85 85 "" 125 125 ""}
         set trim_label ""
     }
     default {
-        error "conv_fast.tcl takes no argument, \"supply\" or \"fit\", not [lindex $argv 0]"
+        error "conv_fast.tcl takes no argument or \"fit\", not [lindex $argv 0]"
     }
 }
 
@@ -39,57 +39,30 @@ set cold_netlist [file join $folder cells_no_self_heating.spice]
 whole::without_self_heating $env(SIGNOFF_NETLIST) $cold_netlist
 
 # RUNS
-# A conversion that stops on its time step is run once more at reltol 5e-5. Which run stops moves
-# with the order of the netlist's devices (one did at ss_cold 27 C, in HBT QB, when the loops
-# became a subcircuit of their own), and the tighter tolerance gave the same counts within one tick.
-proc conversion_deck {header netlist} {
-    return [whole::deck [dict create header $header netlist $netlist \
-        stop_us 160 ramp_us 2 release_us 4 saves "v(finished) v(xafe.vc)" \
-        control {"set wr_singlescale" "wrdata vc.txt v(xafe.vc)"}]]
+# Each conversion starts at the setting that make tolerance chose for it and falls back on a stop
+# (settings::fallback). Which run stops moves with the order of the netlist's devices and with the
+# setting, and the settings of every chain read the same within the tolerance of make tolerance.
+proc conversion_for {inputs label setting} {
+    lassign [dict get $inputs $label] header netlist
+    return [whole::conversion_deck [settings::apply $header $setting] $netlist]
 }
 
-proc conversion_result {run_folder} {
-    set log [mu::read_log [file join $run_folder ctrl_counts.log]]
-    set result [mu::conversion $log]
-    lassign [mu::read_wave [file join $run_folder vc.txt] 1e9] times values
-    dict set result corrected [mu::charge_left $log $times $values]
-    return $result
-}
-
+set chosen [settings::read_chosen [file join $root tolerance settings.txt]]
 set jobs {}
 set inputs [dict create]
 foreach {label temperature vdd} $points {
     set header [whole::header_at $env(SIGNOFF_HEADER) $temperature $vdd]
     set netlist [expr {$temperature < 0 ? $cold_netlist : $env(SIGNOFF_NETLIST)}]
     dict set inputs $label [list $header $netlist]
-    lappend jobs $label [run_ngspice::start [file join $folder $label] [conversion_deck $header $netlist]]
+    set setting [settings::chosen $chosen conversion $corner $temperature \
+        [expr {$vdd eq "" ? $env(SIGNOFF_VDD) : $vdd}]]
+    lappend jobs $label [file join $folder $label] [settings::fallback $setting]
 }
+set outcomes [run_ngspice::with_fallback $jobs [list conversion_for $inputs] whole::conversion_result]
 set results [dict create]
-set failures {}
-set retries {}
-foreach {label job} $jobs {
-    if {[catch {dict set results $label [conversion_result [run_ngspice::finish $job]]} message]} {
-        if {[run_ngspice::stopped_on_time_step [file join $folder $label]]} {
-            puts "conv_fast: $label stopped on its time step, run again at reltol 5e-5 ($message)"
-            lappend retries $label
-        } else {
-            lappend failures "$label: $message"
-        }
-    }
-}
-set jobs {}
-foreach label $retries {
-    lassign [dict get $inputs $label] header netlist
-    lappend jobs $label [run_ngspice::start [file join $folder ${label}_reltol_5e-5] \
-        [conversion_deck "$header\n.option reltol=5e-5" $netlist]]
-}
-foreach {label job} $jobs {
-    if {[catch {dict set results $label [conversion_result [run_ngspice::finish $job]]} message]} {
-        lappend failures "$label at reltol 5e-5: $message"
-    }
-}
-if {[llength $failures] > 0} {
-    error "conversion failed: [join $failures {; }]"
+foreach {label temperature vdd} $points {
+    puts [run_ngspice::settings_line conv_fast $label [dict get $outcomes $label]]
+    dict set results $label [dict get $outcomes $label result]
 }
 
 # FIGURES
@@ -120,15 +93,18 @@ set trim_corrected [mu::reading [dict get $results $trim_label corrected mu] $co
 # runs without self-heating, as the -40 C conversion above runs.
 set model [dict create]
 if {$trim_label eq "room"} {
+    set steering_chain [settings::fallback [settings::chosen $chosen steering $corner]]
     set model_folder [file join $folder model]
     file mkdir $model_folder
-    set runs [model_params::block_runs $model_folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+    set runs [model_params::block_runs $model_folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $steering_chain]
+    puts [run_ngspice::settings_line conv_fast "the model's steering runs" [dict get $runs steering_run]]
     set files [model_params::write_files $model_folder $runs {27 125}]
     set cold_folder [file join $folder model_cold]
     file mkdir $cold_folder
-    set cold_runs [model_params::block_runs $cold_folder $env(SIGNOFF_HEADER) $cold_netlist]
+    set cold_runs [model_params::block_runs $cold_folder $env(SIGNOFF_HEADER) $cold_netlist $steering_chain]
+    puts [run_ngspice::settings_line conv_fast "the model's -40 C steering runs" [dict get $cold_runs steering_run]]
     set files [concat [model_params::write_files $cold_folder $cold_runs {-40}] $files]
-    foreach {label temperature vdd} $points converted [model_params::convert_logged $model_folder $files] {
+    foreach label {cold room hot} converted [model_params::convert_logged $model_folder $files] {
         lassign $converted model_mu counts wave
         set log [mu::read_log $counts]
         lassign [mu::read_wave $wave 1.0] times values
@@ -172,7 +148,7 @@ foreach {label temperature vdd} $points {
 if {[dict size $model] > 0} {
     set model_trim [mu::reading [dict get $model $trim_label corrected mu] $constants]
     foreach {label temperature vdd} $points {
-        if {$label eq $trim_label} continue
+        if {$label eq $trim_label || ![dict exists $model $label]} continue
         set transistors [mu::trimmed_error [mu::reading [dict get $results $label corrected mu] $constants] \
             $temperature $trim_corrected $trim_temperature]
         set modelled [mu::trimmed_error [mu::reading [dict get $model $label corrected mu] $constants] \

@@ -28,7 +28,10 @@ if {$group ne ""} {
 }
 
 # BLOCK RUNS AND PARAMETER FILES
-set runs [model_params::block_runs $folder $env(SIGNOFF_HEADER) $netlist]
+set chosen [settings::read_chosen [file join $root tolerance settings.txt]]
+set steering_setting [settings::chosen $chosen steering $env(SIGNOFF_CORNER)]
+set runs [model_params::block_runs $folder $env(SIGNOFF_HEADER) $netlist [settings::fallback $steering_setting]]
+puts [run_ngspice::settings_line model_precise steering [dict get $runs steering_run]]
 set temps [model_params::temperatures]
 set files [model_params::write_files $folder $runs $temps]
 

@@ -35,6 +35,7 @@ set deck [whole::deck [dict create header $header netlist $env(SIGNOFF_NETLIST) 
     stop_us 80 release_us 1e6 ramp_us 10 clock held reset_edge_ns 5 \
     saves "v(xafe.xloops.xcore.topb) v(xafe.xloops.xcore.qb) v(xafe.vsingle) v(xafe.vtriple) v(finished)" control $measures]]
 set folder [run_ngspice::finish [run_ngspice::start [file join $env(SIGNOFF_DIR) whole] $deck] {t_high t_low}]
+puts "startup: the ramp at setting header"
 
 # FIGURE
 foreach name {drop_final_v drop_late_v imbalance_v t_high_s t_low_s} {

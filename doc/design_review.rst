@@ -8,7 +8,9 @@ second. V1 to V7 come from a review of the first cut, which read every block, be
 ran a clean clone's CI and single conversions, and S1 to S5 from a review of the plan for corners,
 layout and model, which ran nothing. F1 and F10 come from a review of the first full build, which
 ran a clean clone's CI and the model with mismatch in one group of devices at a time, and P1 and P3
-from a review of the plan for accuracy, which ran nothing. Figures of R2 to R8, R10 to R12 and C1 come from schematic
+from a review of the plan for accuracy, which ran nothing. K1 to K11 come from a review of the
+corrected readings and the cost of proof, which ran a clean clone's CI of cb7f841 and 39
+conversions at other simulator settings. Figures of R2 to R8, R10 to R12 and C1 come from schematic
 runs of the first cut (the full `make test` run of 2026-12-21 at 23:10). Those of R1, R9, C2, C3,
 V2, V5, V7, S3 and S4 come from the CI run of commit 901424b that the README names, where the
 current figures of every row are.
@@ -252,3 +254,84 @@ current figures of every row are.
        held. The start-up fault that moved is made again, and an own test applies every fault patch
        with `git apply --check`.
      - loop_pm, ota_offset and ratio at every corner; tests/test_fault_patches.tcl
+   * - K1
+     - serious
+     - CI of cb7f841 took 262.6 CPU minutes on 8 cores, 11.5 times the yardstick, past the 120
+       minutes of a 2-core machine.
+     - Each conversion, the supply bench's conversion and the model's steering runs start from the
+       setting that make tolerance chose for them (tolerance/settings.txt), the supply points
+       convert inside conv_fast, and the supply bench takes one counted state and three logic
+       windows side by side.
+     - CI run with `time` and the CPU sampler; README CPU table
+   * - K2
+     - moderate
+     - A budget in CPU minutes moves with the machine.
+     - The budget is 8 times the yardstick, conv_fast at tt on a fresh clone of cb7f841 (`make
+       yardstick`), run alone on the idle machine just before the CI run that it judges.
+     - README CPU table
+   * - K3
+     - serious
+     - A looser setting fails by chance, and a run that stops would lose its figure.
+     - A run that stops on its time step or on a time reversal runs again at the header's setting,
+       then at reltol 5e-5 (run_ngspice::with_fallback), in a folder of its own.
+     - tests/test_run_ngspice.tcl; conv_fast, supply and model_precise print each figure's setting
+   * - K4
+     - minor
+     - conv_supply repeated conv_fast's tt conversion at 27 C and 3.3 V, and the routed logic ran
+       alone for the last quarter of CI.
+     - conv_fast converts at 27 C and 3.0 and 3.6 V at tt beside its three temperatures, and
+       supply_trim_low and supply_trim_high read it. The supply bench runs its three logic windows
+       side by side with the whole circuit (longest run 9.3 in place of 17 minutes).
+     - conv_fast and supply at tt
+   * - K5
+     - minor
+     - Self-heating moves the corrected reading at 27 C by about 0.13 C, and the −40 C conversions
+       run without it.
+     - None now. The model's −40 C block runs match the conversions, and the datasheet states the
+       difference.
+     - conv_fast; datasheet
+   * - K6
+     - serious
+     - The listed levers fall short of 8 times the yardstick before fallbacks.
+     - make tolerance showed that reltol 1e-3 moves most readings by 0.012 to 0.079 C, so the
+       conversions take KLU at reltol 1e-4 (about 0.88 times the header's CPU) at most points and
+       reltol 1e-3 only at tt 27 and 85 C. The ratio that CI reached is in the README, and the
+       cpu_budget row of signoff/pending keeps it while it is over 8.
+     - CI run beside the yardstick; signoff/pending
+   * - K7
+     - serious
+     - The yardstick's load was not defined.
+     - `make yardstick` runs it alone and records the cores and the load average before and after.
+       The README gives CI's own conv_fast tt CPU time beside it as the load factor.
+     - README CPU table
+   * - K8
+     - serious
+     - A comparison with the fallback in place cannot fail.
+     - make tolerance runs each setting with no fallback, reports a stopped run as stopped, and
+       judges every setting against the header's own (or reltol 5e-5 where that stopped).
+     - make tolerance; its table in doc/failures.md
+   * - K9
+     - serious
+     - The agreement covered nine conversions of one commit, and stops move with the netlist.
+     - make tolerance covers the nine conversions of conv_fast, its two supply points, the fit's 0
+       and 85 C points, the supply bench's conversion and the model's steering runs of the part
+       without mismatch at every corner. A cell change reruns it, as it reruns make fit.
+     - make tolerance
+   * - K10
+     - serious
+     - VDDA from one DEM state leaves the supply bench without its logic weights.
+     - The logic's weights come from the first counted state's own eight periods, and the states
+       per conversion from the width of the sequencer's state in the RTL. Checked once at tt: VDDA
+       −0.37 % and the logic +0.11 % against the whole-cycle figures.
+     - supply at tt; tests/test_logic_supply.tcl
+   * - K11
+     - serious
+     - Nearly every stop of a cheaper setting is the single junction QB.
+     - QB is the only device that ngspice checks by its branch currents, and its internal base and
+       collector paths hold no charge, so a move of 0.8 uV at its base fails the test at a step of
+       1.45 ns (doc/failures.md). No option removes it. gmin 1e-13 perturbs the steps and is a
+       candidate of make tolerance where the plain setting stopped, and it takes the −40 C
+       conversions at ss_cold and ff_hot. The digital clock is not taken, because it still prints
+       time reversals.
+     - make tolerance; conv_fast at every corner
+

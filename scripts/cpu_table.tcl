@@ -1,7 +1,8 @@
 # CPU time of every simulator and flow tool run, sampled from /proc while a run of CI goes on, and
 # summed per bench.
 #   tclsh scripts/cpu_table.tcl sample FILE STOPFILE   samples every 2 s until STOPFILE exists
-#   tclsh scripts/cpu_table.tcl table FILE             prints CPU minutes per bench
+#   tclsh scripts/cpu_table.tcl table FILE             prints CPU minutes per bench, then per bench
+#                                                      and corner
 # A sample line is "pid ticks folder", where ticks is user plus system time in clock ticks.
 
 namespace eval cpu {
@@ -56,8 +57,17 @@ proc cpu::bench_of {folder} {
     return "other"
 }
 
-# Minutes per bench from sample lines. Each process counts once, at its largest sample.
-proc cpu::table {lines} {
+# Corner of a run folder under spec/BENCH/, or "" where the folder names none
+proc cpu::corner_of {folder} {
+    if {[regexp {build/signoff/[^/]+/(?:spec|faults?/[^/]+/spec)/[^/]+/([^/]+)} $folder -> corner]} {
+        return $corner
+    }
+    return ""
+}
+
+# Minutes per bench from sample lines, or per bench and corner with by_corner. Each process counts
+# once, at its largest sample.
+proc cpu::table {lines {by_corner 0}} {
     variable ticks_per_second
     set largest [dict create]
     set where [dict create]
@@ -80,6 +90,10 @@ proc cpu::table {lines} {
     set minutes [dict create]
     dict for {key ticks} $largest {
         set bench [cpu::bench_of [dict get $where $key]]
+        if {$by_corner} {
+            set corner [cpu::corner_of [dict get $where $key]]
+            set bench [string trim "$bench $corner"]
+        }
         if {![dict exists $minutes $bench]} {
             dict set minutes $bench 0.0
         }
@@ -105,6 +119,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 set total [expr {$total + [dict get $minutes $bench]}]
             }
             puts [format "%-40s %7.2f" total $total]
+            puts ""
+            set by_corner [cpu::table $lines 1]
+            foreach bench [lsort [dict keys $by_corner]] {
+                puts [format "%-40s %7.2f" $bench [dict get $by_corner $bench]]
+            }
         }
         default {
             error "usage: cpu_table.tcl sample FILE STOPFILE | table FILE"

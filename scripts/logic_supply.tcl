@@ -1,5 +1,5 @@
 # The logic's VDDD current over a DEM state, from the charge of short transistor windows weighted
-# by the ticks and states that the whole converter counted.
+# by the ticks of the whole converter's first counted state and the states of a conversion.
 
 namespace eval logic_supply {
     variable periods_per_state 8
@@ -11,42 +11,71 @@ namespace eval logic_supply {
     variable divider_result_clocks 19
 }
 
-# Mean ticks (charge plus discharge) per oscillation period over the counted DEM cycle of a count
-# log read by mu::read_log.
-proc logic_supply::ticks_per_period {log} {
-    variable periods_per_state
-    set records [lrange [dict get $log done] 0 3]
-    if {[llength $records] < 4} {
-        error "only [llength $records] counted states in the log, a DEM cycle needs 4"
-    }
-    set ticks 0
-    foreach record $records {
-        lassign $record time state charge discharge
-        if {$charge <= 0 || $discharge <= 0} {
-            error "state $state has an empty phase (N_c $charge, N_d $discharge)"
+# The first counted state of a count log read by mu::read_log, as {time state N_c N_d}: the done
+# record of the earliest time, which must be DEM state 0 with no FAULT before it.
+proc logic_supply::first_counted_state {log} {
+    set first ""
+    foreach record [dict get $log done] {
+        if {$first eq "" || [lindex $record 0] < [lindex $first 0]} {
+            set first $record
         }
-        incr ticks [expr {$charge + $discharge}]
     }
-    return [expr {double($ticks) / (4 * $periods_per_state)}]
+    if {$first eq ""} {
+        error "no counted state closed in the log"
+    }
+    lassign $first time state
+    if {$state != 0} {
+        error "the first counted state is state $state, not state 0"
+    }
+    foreach fault [dict get $log fault] {
+        if {[lindex $fault 0] <= $time} {
+            error "the logic raised FAULT at [lindex $fault 0] ns, before the first counted state closed"
+        }
+    }
+    return $first
 }
 
-# Counted states of the first conversion, those that closed before its VALID
-proc logic_supply::states_per_conversion {log} {
-    set valids [dict get $log valid]
-    if {[llength $valids] == 0} {
-        error "the log has no valid line, so the conversion's length is unknown"
+# Mean ticks (charge plus discharge) per oscillation period of the first counted state
+proc logic_supply::ticks_per_period {log} {
+    variable periods_per_state
+    lassign [logic_supply::first_counted_state $log] time state charge discharge
+    if {$charge <= 0 || $discharge <= 0} {
+        error "state $state has an empty phase (N_c $charge, N_d $discharge)"
     }
-    set end [lindex $valids 0 0]
-    set states 0
-    foreach record [dict get $log done] {
-        if {[lindex $record 0] <= $end} {
-            incr states
+    return [expr {double($charge + $discharge) / $periods_per_state}]
+}
+
+# The supply window of the first counted state, from t_open to t_close in ns, must start at the
+# state's own charge start and last its N_c + N_d clocks, each within a tenth of a clock.
+proc logic_supply::check_window {log t_open t_close clock_ns} {
+    foreach {name value} [list t_open $t_open t_close $t_close] {
+        if {![string is double -strict $value]} {
+            error "$name is not a number: $value"
         }
     }
-    if {$states == 0} {
-        error "no counted state closed before the first VALID"
+    set record [logic_supply::first_counted_state $log]
+    lassign $record time state charge discharge
+    set opened [lindex [mu::openings $log [list $record]] 0]
+    set tolerance [expr {0.1 * $clock_ns}]
+    if {abs($t_open - $opened) > $tolerance} {
+        error [format "the window opens at %.1f ns, but the first counted state at %.1f ns" $t_open $opened]
     }
-    return $states
+    set clocks [expr {($t_close - $t_open) / $clock_ns}]
+    if {abs($clocks - ($charge + $discharge)) > 0.1} {
+        error [format "the window lasts %.2f clocks, but the first counted state %d" $clocks \
+            [expr {$charge + $discharge}]]
+    }
+    return $clocks
+}
+
+# States of a fast conversion, which is one DEM cycle: as many as the state register of the
+# sequencer's source text (rtl/mt_dem_sequencer.sv) can hold.
+proc logic_supply::states_per_conversion {sequencer} {
+    set ports [regexp -all -inline -line {^\s*output\s+logic\s+\[(\d+):0\]\s+state\M} $sequencer]
+    if {[llength $ports] != 2} {
+        error "the sequencer has [expr {[llength $ports] / 2}] state ports of the form output logic \[N:0\] state, expected one"
+    }
+    return [expr {1 << ([lindex $ports 1] + 1)}]
 }
 
 # q_edges is the charge of the clocks that hold a period's edges (each way a comparator edge, two

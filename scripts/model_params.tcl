@@ -1,5 +1,7 @@
 # Block runs of the front end and the real-number model's parameter files made from them.
 
+source [file join [file dirname [file normalize [info script]]] settings.tcl]
+
 namespace eval model_params {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
@@ -182,7 +184,7 @@ proc model_params::front_end {body} {
 # ngspice session. points: a list of temperature, gp, g, the start of vc and the stop time (us).
 # The front end must be the DC deck's own, line for line, because the kit draws each device's
 # mismatch in the order of expansion, and the steering figures are divided by the DC currents.
-proc model_params::steering_deck {header netlist_path points {reltol 1e-3}} {
+proc model_params::steering_deck {header netlist_path points setting} {
     variable root
     set stdcells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
     set body [read_file [file join $root benches model afe_steering.cir]]
@@ -190,10 +192,7 @@ proc model_params::steering_deck {header netlist_path points {reltol 1e-3}} {
         error "the front ends of afe_steering.cir and afe_dc.cir differ"
     }
     lassign [lrange $points 0 3] temp gp g start
-    # reltol 1e-3 gives the same slopes within 1e-5 as 1e-4 at 20 % less CPU, and each mismatch
-    # sample runs this. Its steps differ by up to 0.25 mV, which moved the nominal error at 125 C
-    # by up to 0.08 C at tt.
-    set control [list ".param gpv=$gp gv=$g vstart=$start" ".option reltol=$reltol" ".control" \
+    set control [list ".param gpv=$gp gv=$g vstart=$start" {*}[settings::lines $setting] ".control" \
         "set num_threads=1" "option numdgt=8" "set wr_singlescale"]
     foreach {temp gp g start stop_us} $points {
         lappend control "alterparam vstart=$start" "reset" "option temp=$temp" "alter vgp dc = $gp" "alter vg dc = $g" \
@@ -439,9 +438,11 @@ proc model_params::parameters {temp dc capacitor steering} {
 }
 
 # BLOCK RUNS
-# The DC run first, then one steering run per steering temperature side by side. Returns a dict
-# with dc, capacitor and steering (by temperature).
-proc model_params::block_runs {folder header_path netlist_path} {
+# The DC run first, then one steering run per steering temperature side by side, through the chain
+# of simulator settings given (settings::fallback). The DC run keeps the header's setting. Returns
+# a dict with dc, capacitor, steering (by temperature) and steering_run (the setting that produced
+# the steering figures and those that stopped before it).
+proc model_params::block_runs {folder header_path netlist_path steering_chain} {
     variable steering_temps
     set dc_job [run_ngspice::start [file join $folder dc] \
         [dc_deck [whole::header_at $header_path 27] $netlist_path]]
@@ -460,14 +461,10 @@ proc model_params::block_runs {folder header_path netlist_path} {
         set start [expr {0.5 * ([dict get $point tap_high] + [dict get $point tap_low])}]
         lappend points $temp [dict get $point gp] [dict get $point g] [format %.4f $start] [format %.3f $stop_us]
     }
-    # A run that stops on its time step is repeated once at the project's reltol of 1e-4.
     set header [read_file $header_path]
-    if {[catch {run_ngspice::finish [run_ngspice::start [file join $folder steering] \
-            [steering_deck $header $netlist_path $points]]} steering_folder]} {
-        puts "model_params: the steering run failed ($steering_folder), repeated at reltol 1e-4"
-        set steering_folder [run_ngspice::finish [run_ngspice::start [file join $folder steering_retry] \
-            [steering_deck $header $netlist_path $points 1e-4]]]
-    }
+    set outcome [run_ngspice::with_fallback [list steering [file join $folder steering] $steering_chain] \
+        [list model_params::steering_deck_for $header $netlist_path $points] {return -level 0}]
+    set steering_folder [dict get $outcome steering result]
     set vdda [header_value $header_path vdd]
     set vddd [header_value $header_path vddd]
     set steering [dict create]
@@ -475,7 +472,11 @@ proc model_params::block_runs {folder header_path netlist_path} {
         set rows [read_table [file join $steering_folder steering_[format %g $temp].txt] 6]
         dict set steering [format %g $temp] [steering_figures $rows $vdda $vddd]
     }
-    return [dict create dc $dc capacitor $capacitor steering $steering]
+    return [dict create dc $dc capacitor $capacitor steering $steering steering_run [dict get $outcome steering]]
+}
+
+proc model_params::steering_deck_for {header netlist_path points label setting} {
+    return [steering_deck $header $netlist_path $points $setting]
 }
 
 proc model_params::header_value {header_path name} {

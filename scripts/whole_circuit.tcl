@@ -40,13 +40,15 @@ proc whole::without_self_heating {netlist_path out_path} {
 
 # Deck text. Options: header (text), netlist (path), stop_us, release_us, saves, control, and
 # optionally ramp_us (supplies ramped from 0 V, default 0 for supplies up at the start),
-# clock (running or held, default running) and reset_edge_ns (RST_N starts high and falls then,
-# default 0 for low from the start).
+# clock (running or held, default running), reset_edge_ns (RST_N starts high and falls then,
+# default 0 for low from the start) and stop_when (the run's stop condition, default the logic's
+# finished flag).
 proc whole::deck {options} {
     variable root
     set ramp_us 0
     set clock running
     set reset_edge_ns 0
+    set stop_when "v(finished) > 0.6"
     set stdcells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
     set vvp [file join $root build rtl mt_ctrl_cosim.vvp]
     if {![file exists $vvp]} {
@@ -127,9 +129,49 @@ Xbuf y a vddd vss sg13g2_buf_1
     }
     set lines [lmap line $lines {string map [list @CLOCK@ "Vclk clk_src 0 $source" @RESET@ "Vrst rst_src 0 $reset"] $line}]
     lappend lines ".control" "set num_threads=1" "save $saves"
-    lappend lines "stop when v(finished) > 0.6"
+    lappend lines "stop when $stop_when"
     lappend lines "tran 20n ${stop_us}u"
     lappend lines {*}$control
     lappend lines ".endc" ".end"
     return [join $lines \n]
+}
+
+# CONVERSIONS
+# One fast conversion from a supply ramp, with vc for the charge left on C and the simulator's own
+# counts of the run.
+proc whole::conversion_deck {header netlist} {
+    return [whole::deck [dict create header $header netlist $netlist \
+        stop_us 160 ramp_us 2 release_us 4 saves "v(finished) v(xafe.vc)" \
+        control {"set wr_singlescale" "wrdata vc.txt v(xafe.vc)" "rusage traniter tranpoints trantime"}]]
+}
+
+# The counted conversion of a run folder with mu corrected for the charge left on C
+proc whole::conversion_result {run_folder} {
+    set log [mu::read_log [file join $run_folder ctrl_counts.log]]
+    set result [mu::conversion $log]
+    lassign [mu::read_wave [file join $run_folder vc.txt] 1e9] times values
+    dict set result corrected [mu::charge_left $log $times $values]
+    dict set result cycle [lindex [mu::counted_cycle $log] 2]
+    return $result
+}
+
+# SUPPLY CURRENT
+# The run stops once state 0, the first counted state, has closed and its done line is in the
+# count log. x rises at that close, together with PM, and cmp rises at the end of the charge phase
+# that follows. Stopping on x alone would leave the done line, written one clock later, unwritten.
+proc whole::supply_deck {header netlist} {
+    set measures {
+        "meas tran t_open when v(counting)=0.6 rise=1"
+        "meas tran t_close when v(x)=0.6 rise=1"
+        "meas tran idd_vdda avg i(vvdda) from=$&t_open to=$&t_close"
+        "meas tran idd_vddd_afe avg i(vvddd) from=$&t_open to=$&t_close"
+        "echo \"t_open_s = $&t_open\""
+        "echo \"t_close_s = $&t_close\""
+        "echo \"vdda_current_a = $&idd_vdda\""
+        "echo \"vddd_afe_current_a = $&idd_vddd_afe\""
+        "rusage traniter tranpoints trantime"
+    }
+    return [whole::deck [dict create header $header netlist $netlist \
+        stop_us 80 ramp_us 2 release_us 4 saves "v(counting) v(x) v(cmp) i(vvdda) i(vvddd)" \
+        stop_when "v(x) > 0.6 when v(cmp) > 0.6" control $measures]]
 }

@@ -24,3 +24,14 @@ same cpu_unknown_folder {cpu::bench_of /tmp/elsewhere} other
 fails cpu_garbled_line {cpu::table [sample_lines $cases/cpu_samples_garbled.txt]} {line 2 is not understood}
 fails cpu_no_samples {cpu::table {}} {no samples}
 fails cpu_file_missing {sample_lines $cases/no_such.txt} {couldn't open}
+
+# BY CORNER
+# conv_fast takes 1.5 CPU minutes at tt (two processes) and 2.0 at ss_cold
+set corners [cpu::table [sample_lines $cases/cpu_samples_corners.txt] 1]
+near cpu_corner_tt {dict get $corners "makotherm conv_fast tt"} 1.5 1e-9
+near cpu_corner_ss_cold {dict get $corners "makotherm conv_fast ss_cold"} 2.0 1e-9
+near cpu_corner_fault {dict get $corners "makotherm fault startup_cut ff_hot"} 0.1 1e-9
+near cpu_corner_none {dict get $corners "makotherm_core lvs"} 0.2 1e-9
+near cpu_corner_total_same {dict get [cpu::table [sample_lines $cases/cpu_samples_corners.txt]] "makotherm conv_fast"} 3.5 1e-9
+same cpu_corner_of_plain {cpu::corner_of /x/build/signoff/makotherm/spec/loop_pm/ss_cold_temp_-40} ss_cold_temp_-40
+same cpu_corner_of_none {cpu::corner_of /tmp/elsewhere} ""

@@ -2,14 +2,45 @@ set cases [file join [file dirname [info script]] cases]
 source [file join [file dirname [info script]] .. scripts mu.tcl]
 source [file join [file dirname [info script]] .. scripts logic_supply.tcl]
 
+# FIRST COUNTED STATE
+same first_state_known {logic_supply::first_counted_state [mu::read_log $cases/supply_state0.log]} {35911.700 0 170 144}
+same first_state_in_order {logic_supply::first_counted_state [mu::read_log $cases/supply_first_differs.log]} {34100.0 0 168 152}
+same first_state_reversed {logic_supply::first_counted_state [mu::read_log $cases/supply_first_differs_reversed.log]} {34100.0 0 168 152}
+fails first_state_not_zero {logic_supply::first_counted_state [mu::read_log $cases/counts_short.log]} {is state 1, not state 0}
+fails first_state_fault {logic_supply::first_counted_state [mu::read_log $cases/supply_fault_first.log]} {FAULT at 30011.700 ns}
+fails first_state_none {logic_supply::first_counted_state [mu::read_log $cases/supply_no_done.log]} {no counted state closed}
+
 # TICKS PER PERIOD
-# counts_known.log counts 240 ticks in each of its first four states, 8 periods a state
-near ticks_known {logic_supply::ticks_per_period [mu::read_log $cases/counts_known.log]} 30.0 1e-12
-fails ticks_short_log {logic_supply::ticks_per_period [mu::read_log $cases/counts_short.log]} {only 2 counted}
+# 170 + 144 ticks over 8 periods. In the two-state logs the first state has 320 ticks and the
+# second 240, so a mean over both would give 35 and the last state alone 30.
+near ticks_known {logic_supply::ticks_per_period [mu::read_log $cases/supply_state0.log]} 39.25 1e-12
+near ticks_first_in_order {logic_supply::ticks_per_period [mu::read_log $cases/supply_first_differs.log]} 40.0 1e-12
+near ticks_first_reversed {logic_supply::ticks_per_period [mu::read_log $cases/supply_first_differs_reversed.log]} 40.0 1e-12
+near ticks_cycle_log {logic_supply::ticks_per_period [mu::read_log $cases/counts_known.log]} 30.0 1e-12
+fails ticks_empty_phase {logic_supply::ticks_per_period [mu::read_log $cases/supply_empty_phase.log]} {empty phase \(N_c 174, N_d 0\)}
+fails ticks_no_state {logic_supply::ticks_per_period [mu::read_log $cases/supply_no_done.log]} {no counted state closed}
+
+# SUPPLY WINDOW
+# State 0 of supply_state0.log opens at 20161.7 ns and lasts 314 clocks of 50 ns. The window's
+# nodes cross half VDDD about half a nanosecond after the logic's clock edge.
+near window_known {logic_supply::check_window [mu::read_log $cases/supply_state0.log] 20162.2 35862.4 50.0} 314.0 0.01
+fails window_late {logic_supply::check_window [mu::read_log $cases/supply_state0.log] 20212.2 35862.4 50.0} {opens at 20212.2 ns, but the first counted state at 20161.7 ns}
+fails window_short {logic_supply::check_window [mu::read_log $cases/supply_state0.log] 20162.2 35812.4 50.0} {lasts 313.00 clocks, but the first counted state 314}
+fails window_other_state {logic_supply::check_window [mu::read_log $cases/supply_first_differs.log] 34050.5 46050.5 50.0} {opens at 34050.5 ns}
+fails window_garbled {logic_supply::check_window [mu::read_log $cases/supply_state0.log] 20162.2 x 50.0} {t_close is not a number}
 
 # STATES OF A CONVERSION
-near states_fast {logic_supply::states_per_conversion [mu::read_log $cases/supply_counts.log]} 4 0
-fails states_no_valid {logic_supply::states_per_conversion [mu::read_log $cases/supply_counts_no_valid.log]} {no valid line}
+proc sequencer {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return [logic_supply::states_per_conversion $text]
+}
+# The RTL declares state before sel, the eight-state case after it
+same states_rtl {sequencer [file join [file dirname [info script]] .. rtl mt_dem_sequencer.sv]} 4
+same states_eight {sequencer $cases/sequencer_eight.sv} 8
+fails states_no_port {sequencer $cases/sequencer_no_state.sv} {has 0 state ports}
+fails states_two_ports {sequencer $cases/sequencer_two_states.sv} {has 2 state ports}
 
 # CURRENT
 # 4 pC over the five edge clocks, 0.5 pC a tick, 1.5 pC a divider clock, 40 ticks of 50 ns:
@@ -32,6 +63,9 @@ fails current_garbled {current total -4e-12 x -1.5e-12 40 4 50.0} {q_tick is not
 # REGISTER BITS
 same bits_known {logic_supply::register_bits {sequencer.period 3 5 pm 1 0}} \
     {{sequencer.period[0]} 1 {sequencer.period[1]} 0 {sequencer.period[2]} 1 pm 0}
+# A later entry of the same register overrides the earlier one, as the starting states rely on
+same bits_override {logic_supply::register_bits {sequencer.period 3 5 pm 1 0 sequencer.period 3 2}} \
+    {{sequencer.period[0]} 0 {sequencer.period[1]} 1 {sequencer.period[2]} 0 pm 0}
 fails bits_too_wide {logic_supply::register_bits {sequencer.period 3 8}} {does not fit in 3 bits}
 
 # ROUTED NETLIST

@@ -120,6 +120,25 @@ VBE in proportion to absolute temperature. With the constants fitted at tt, the 
 mismatch keeps 0.71 C at ff_hot and 1.12 C at ss_cold, and junction and copy mismatch take ss_cold
 to 2.51 C. The budget by source is in doc/datasheet.md.
 
+## Simulator settings
+
+Every bench runs at the header's setting (gear, reltol 1e-4, the Sparse solver) unless
+`make tolerance` has shown that a cheaper one reads the same. That target runs each transient
+that CI repeats at the header's setting and at every candidate side by side, with no fallback:
+the conversions of conv_fast at the three corners (with its supply points at tt), the fit's 0 and
+85 C points, the supply bench's counted state and the model's steering runs of the part without
+mismatch. A conversion takes a candidate only where its corrected reading lies within 0.01 C and
+its counted X̄ within one tick of a state (1/(4·N_c)), the supply bench's run where VDDA lies
+within 0.2 %, and the steering runs take the loosest candidate whose precise error stays within
+0.05 C at every temperature and corner. The candidates are KLU with reltol 1e-3, KLU alone, and,
+where those stopped, KLU or the header's setting with gmin 1e-13. The choice is generated into
+tolerance/settings.txt, and the table of the last run is in doc/failures.md.
+
+In CI a run that stops on its time step or prints a time reversal runs again at the header's
+setting, then at reltol 5e-5, and conv_fast, supply and model_precise print the setting that
+produced each figure. The DC, AC and noise benches keep Sparse and the header's reltol. A change
+to any cell reruns `make tolerance`, as it reruns `make fit`.
+
 ## CPU time
 
 The same CI run took 58.2 minutes of wall time on 8 cores and 334.4 CPU minutes (user 332.0,
@@ -212,7 +231,9 @@ signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending
     make flow       # the kit's stock OpenROAD flow for mt_ctrl, into build/flow
     make logic-tb   # the logic's self-checking bench around the model, in Icarus
 
-`make crossings` runs every block bench and the start-up bench once at the crossings of
+`make tolerance` chooses the simulator settings (see Simulator settings), and `make yardstick`
+measures the yardstick of the CPU budget on a fresh clone of cb7f841 (it needs git and the
+project's history). `make crossings` runs every block bench and the start-up bench once at the crossings of
 crossings/makotherm_crossings.toml (doc/crossings.md has the results). `make fit` refits the fixed
 conversion constants from typical conversions at five temperatures (fit/makotherm_fit.toml).
 `make budget` runs model_precise at tt with mismatch in one group of devices at a time, 10 samples

@@ -238,3 +238,152 @@ from schematic runs with the drawn core extracted, unless the entry says otherwi
   2.63 to 1.67 C (model, mean + 3 sigma of 30 samples, CI runs of 901424b and 0a289ed). The steering run now simulates the whole loops and
   costs about 1.8 times as much.
 
+
+## Cost of proof
+
+- **reltol 1e-3 moves the readings.** One conversion at tt and 27 C had read the same at reltol
+  1e-3 with KLU at 0.54 times the CPU, so that setting looked free. `make tolerance` ran every
+  conversion of CI at it beside the header's own setting (gear, reltol 1e-4, Sparse). It stopped
+  on its time step at four of the thirteen points and moved the corrected reading by 0.012 to
+  0.079 C at seven more (0.079 C at tt 125 C, 0.075 C at tt 27 C and 3.6 V, 0.075 C at ff_hot
+  −40 C, 0.060 C at ss_cold 125 C). It agreed only at tt 27 and 85 C. Those two points take it, and
+  the rest take KLU at reltol 1e-4 where that agreed. The table is below.
+- **The model's steering runs at reltol 1e-3.** They had run at 1e-3 since the model was built.
+  Against reltol 1e-4, 1e-3 moved the trimmed precise error of the part without mismatch by up to
+  0.110 C at tt and 0.092 C at ss_cold. With KLU it stopped at ff_hot or moved the error by up to
+  0.115 C. The steering runs now take reltol 3e-4 with Sparse, the loosest setting that stayed
+  within 0.05 C at every corner (0.025, 0.023 and 0.049 C at tt, ss_cold and ff_hot). The nominal
+  precise figure at tt went from 0.136 to 0.134 C and at ss_cold from 1.12 to 1.05 C, and each
+  steering run costs about 20.5 CPU s in place of about 17. With it, precise_inaccuracy_ss_cold
+  reads 2.440 C against 2.5 (model, 3 sigma of 30 samples, signoff sim model_precise at ss_cold of
+  08:44 UTC), where it read 2.514 C at reltol 1e-3. That row is met by a finer simulation of the
+  same circuit, not by a better circuit, and its margin is 0.06 C.
+- **Why the single junction QB stops.** At a stop, Newton fails at one timepoint at every step
+  size, 12 or 13 attempts of 101 iterations, each cutting the step by 8 and resetting the order, so
+  trap and maxord 2 stop at the same point. Every MOS and every rppd of the kit is an OSDI device
+  that ngspice checks only through its node voltages, about 68 uV at the junction's base. VBIC
+  also checks each branch current against reltol·|I| + abstol, about 1.2 pA for QB, and QB's
+  internal base and collector paths (rbx + rbi of 108 ohm, rcx + rci of 104 ohm) carry the
+  charging current of cje and cjc with no charge across them (wbe = 1, qco = 1e-18). A move dV of
+  the base node changes that current by C/h·dV, so at the ss_cold 27 C stop (QB at 0.93 uA, a
+  1.45 ns step) the test needs dV below 0.8 uV. QB, not QA, is named because the single junction
+  carries the smallest current and so the tightest test. The first failing step came in the
+  comparator's regenerative trip, in the level shifters during the VDDD ramp, or with vc at a trip
+  level. The thermal node is not needed for a stop, since both −40 C stops came with selft = 0.
+  No option removed the cause. gmin 1e-13 (about 0.4 pA added to every junction current that the
+  test checks) let six of seven stopped runs go on. Where such a run was compared with an
+  unperturbed one of the same tolerance (three points), the counts were equal or one LSB of MU
+  apart and the corrected mu within 3e-7. The same gmin made new stops elsewhere (tt 27 C at the header's setting, ff_hot 27 C at
+  reltol 1e-3), as abstol 1e-10 did. So a lower gmin is a candidate setting of make tolerance where
+  the plain one stopped, not a cure. It takes the −40 C conversions at ss_cold and ff_hot, where
+  KLU alone stopped and KLU with gmin 1e-13 read the same as the header's setting at half its CPU
+  time. Runs by hand of copies of the conv_fast decks at every corner, on one thread each.
+- **The header's own setting stops at ss_cold 27 C.** It stops at 21.25 us in QB, as in CI. Every
+  other setting that ran there (KLU, gmin 1e-13, reltol 1e-3) read 0.013 C or more from reltol
+  5e-5, the setting that CI falls back to, so the point keeps the header's setting and its fallback.
+  make tolerance judges such a point against reltol 5e-5.
+- **KLU moves one count at ff_hot 125 C.** KLU at reltol 1e-4 gave the header's counts at nine
+  points and the corrected mu within 7e-7, but at ff_hot 125 C it counted one tick less in state
+  3 (−0.011 C), just outside 0.01 C. That point keeps the header's setting.
+- **The digital clock is not taken.** A clock from d_source into d_cosim would cut a conversion to
+  0.36 to 0.46 of its CPU time, but it stopped a third of the points and printed time reversals in
+  the Icarus shim at most of them. The QB stop of the digital deck at 1.378 us went on with gmin
+  1e-13 or abstol 1e-10, but the time reversals remain, so it was not run in make tolerance.
+- **The tolerance bench's first CPU figures were wall time.** ngspice's 'Transient analysis time'
+  is wall time, and with about 30 runs side by side it read 1,250 to 2,200 s for runs of 200 to
+  490 CPU s. run_ngspice now keeps the shell's times of each run (cpu_times.txt). The tt rows of
+  the table below come from the run before that change and give the analysis time only.
+- **A corner whose header stopped lost its rows.** The first tolerance bench failed the whole
+  corner when the header's run stopped (ss_cold 27 C). It now runs reltol 5e-5 there as the
+  reference. ss_cold was run again, and ff_hot too, for the runs with gmin 1e-13.
+- **Supply bench over one state.** VDDA over the first counted state of a conversion read 25.329
+  uA against 25.422 over the whole counted cycle (−0.37 %), and the logic's VDDD from that state's
+  own ticks 25.577 against 25.551 uA (+0.11 %), at tt (schematic, signoff sim of 07:43 UTC against
+  the CI run of 0a289ed). The three logic windows as separate runs give 25.592 uA with the old
+  weights against 25.551 from the one run (+0.16 %). Each window run pays about 3 CPU minutes of
+  its own parsing and operating point (about 390 gmin-stepping iterations at 0.3 s each), so the
+  split saves wall time (17 to 9.4 minutes) more than CPU (22.5 to 20.7 minutes). noopiter,
+  rshunt, more or fewer gmin steps and a header with only the low-voltage MOS models each left the
+  operating point as dear or dearer.
+- **Hand runs of the logic decks lost xtrtol.** run_ngspice outside signoff copies the kit's
+  .spiceinit, which lacks `set xtrtol=7`, so ngspice cut trtol to 1 and moved tick times by up to
+  0.12 ns. Hand runs point SPICE_USERINIT_DIR at a copy of signoff's own start-up file.
+- **Stopping after the first counted state.** The count log's done line comes one clock after x
+  rises at the state's close, so a stop on x alone lost it. Stopping on x and PM could race, since
+  both rise on the same clock. The supply run stops on x high once cmp is high too.
+
+### make tolerance
+
+Schematic runs with the PTAT core extracted (capacitance only), each setting side by side with
+the others of its point and no fallback. 'ticks' is the counted X̄ moved, in ticks of the
+shortest state (1/(4·N_c)), and 'reading moved' the corrected reading moved, against the
+reference. CPU s is ngspice's own CPU time. The tt rows give only the analysis time, which is wall
+time with about 30 runs sharing 8 cores. The chosen settings are in tolerance/settings.txt.
+
+Runs: signoff sim tolerance/makotherm_tolerance.toml tolerance at tt (started 06:58 UTC), at ss_cold and ff_hot (08:10 UTC), and tolerance_supply at tt (08:40 UTC), on 2026-12-23, all on the cells of cb7f841.
+
+| run | corner | T (C) | VDDA (V) | setting | verdict | counted mu | corrected mu | ticks | reading moved (C) | CPU s | analysis s | timepoints |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| steering | tt | - | - | header | reference | precise error 0.1231 C at -40 C |  |  |  |  |  |  |
+| steering | tt | - | - | klu_1e-3 | agrees | precise error 0.1684 C at -40 C |  |  | 0.0453 largest difference |  |  |  |
+| steering | tt | - | - | reltol_1e-3 | differs | precise error 0.1359 C at 125 C |  |  | 0.1104 largest difference |  |  |  |
+| steering | tt | - | - | klu_3e-4 | agrees | precise error 0.1121 C at -40 C |  |  | 0.0251 largest difference |  |  |  |
+| steering | tt | - | - | reltol_3e-4 | agrees | precise error 0.1341 C at -40 C |  |  | 0.0251 largest difference |  |  |  |
+| steering | tt | - | - | klu | agrees | precise error 0.1033 C at 97 C |  |  | 0.0359 largest difference |  |  |  |
+| conversion | tt | -40 | 3.3 | header | reference | 0.368881 | 0.3691322 |  |  |  | 2090.4 | 77337 |
+| conversion | tt | -40 | 3.3 | klu_1e-3 | differs | 0.369507 | 0.3691491 | +1.333 | +0.0122 |  | 1269.1 | 52524 |
+| conversion | tt | -40 | 3.3 | klu | agrees | 0.368881 | 0.3691322 | +0.000 | +0.0000 |  | 1510.0 | 77333 |
+| conversion | tt | 27 | 3.3 | header | reference | 0.459320 | 0.4593637 |  |  |  | 1631.4 | 73509 |
+| conversion | tt | 27 | 3.3 | klu_1e-3 | agrees | 0.459320 | 0.4593660 | +0.000 | +0.0018 |  | 1251.0 | 50135 |
+| conversion | tt | 27 | 3.3 | klu | agrees | 0.459320 | 0.4593637 | +0.000 | +0.0000 |  | 1479.8 | 73507 |
+| conversion | tt | 125 | 3.3 | header | reference | 0.582794 | 0.5827203 |  |  |  | 1596.7 | 74567 |
+| conversion | tt | 125 | 3.3 | klu_1e-3 | differs | 0.582733 | 0.5828158 | -0.185 | +0.0787 |  | 1244.5 | 50700 |
+| conversion | tt | 125 | 3.3 | klu | agrees | 0.582794 | 0.5827203 | +0.000 | +0.0000 |  | 1478.6 | 74572 |
+| conversion | tt | 27 | 3.0 | header | reference | 0.458038 | 0.4580208 |  |  |  | 623.7 | 68913 |
+| conversion | tt | 27 | 3.0 | klu_1e-3 | stopped | stopped on its time step |  |  |  |  |  |  |
+| conversion | tt | 27 | 3.0 | klu | agrees | 0.458038 | 0.4580208 | +0.000 | -0.0000 |  | 552.4 | 68868 |
+| conversion | tt | 27 | 3.6 | header | reference | 0.460220 | 0.4602627 |  |  |  | 667.1 | 77801 |
+| conversion | tt | 27 | 3.6 | klu_1e-3 | differs | 0.460266 | 0.4603612 | +0.113 | +0.0753 |  | 487.0 | 52849 |
+| conversion | tt | 27 | 3.6 | klu | agrees | 0.460220 | 0.4602616 | +0.000 | -0.0008 |  | 590.6 | 77847 |
+| conversion | tt | 0 | 3.3 | header | reference | 0.423660 | 0.4235709 |  |  |  | 657.2 | 74818 |
+| conversion | tt | 0 | 3.3 | klu_1e-3 | stopped | stopped on its time step |  |  |  |  |  |  |
+| conversion | tt | 0 | 3.3 | klu | agrees | 0.423660 | 0.4235709 | +0.000 | +0.0000 |  | 574.3 | 74775 |
+| conversion | tt | 85 | 3.3 | header | reference | 0.533218 | 0.5335630 |  |  |  | 360.3 | 73212 |
+| conversion | tt | 85 | 3.3 | klu_1e-3 | agrees | 0.533218 | 0.5335580 | +0.000 | -0.0040 |  | 224.3 | 49537 |
+| conversion | tt | 85 | 3.3 | klu | agrees | 0.533218 | 0.5335640 | +0.000 | +0.0008 |  | 306.3 | 73257 |
+| steering | ss_cold | - | - | header | reference | precise error 1.0282 C at 125 C |  |  |  |  |  |  |
+| steering | ss_cold | - | - | klu_1e-3 | differs | precise error 1.1427 C at 125 C |  |  | 0.1145 largest difference |  |  |  |
+| steering | ss_cold | - | - | reltol_1e-3 | differs | precise error 1.1203 C at 125 C |  |  | 0.0921 largest difference |  |  |  |
+| steering | ss_cold | - | - | klu_3e-4 | agrees | precise error 1.0631 C at 125 C |  |  | 0.0349 largest difference |  |  |  |
+| steering | ss_cold | - | - | reltol_3e-4 | agrees | precise error 1.0505 C at 125 C |  |  | 0.0225 largest difference |  |  |  |
+| steering | ss_cold | - | - | klu | agrees | precise error 1.0407 C at 125 C |  |  | 0.0226 largest difference |  |  |  |
+| conversion | ss_cold | -40 | 3.0 | header | reference | 0.365448 | 0.3654758 |  |  | 467.9 | 760.6 | 78087 |
+| conversion | ss_cold | -40 | 3.0 | klu_1e-3 | differs | 0.365433 | 0.3655035 | -0.033 | +0.0199 | 200.4 | 465.1 | 53869 |
+| conversion | ss_cold | -40 | 3.0 | klu | stopped | stopped on its time step |  |  |  |  |  |  |
+| conversion | ss_cold | -40 | 3.0 | klu_gmin | agrees | 0.365448 | 0.3654755 | +0.000 | -0.0002 | 239.8 | 240.4 | 78091 |
+| conversion | ss_cold | 27 | 3.0 | header | stopped | stopped on its time step |  |  |  |  |  |  |
+| conversion | ss_cold | 27 | 3.0 | klu_1e-3 | differs | 0.455154 | 0.4550711 | +0.147 | +0.0340 | 191.4 | 442.6 | 51401 |
+| conversion | ss_cold | 27 | 3.0 | klu | differs | 0.455154 | 0.4550436 | +0.147 | +0.0131 | 258.4 | 546.0 | 75148 |
+| conversion | ss_cold | 27 | 3.0 | gmin | differs | 0.455154 | 0.4550435 | +0.147 | +0.0130 | 258.1 | 258.7 | 75246 |
+| conversion | ss_cold | 27 | 3.0 | reltol_5e-5 | reference | 0.455093 | 0.4550264 |  |  | 321.4 | 322.2 | 94311 |
+| conversion | ss_cold | 125 | 3.0 | header | reference | 0.577499 | 0.5774698 |  |  | 305.2 | 595.4 | 75348 |
+| conversion | ss_cold | 125 | 3.0 | klu_1e-3 | differs | 0.577820 | 0.5775433 | +0.999 | +0.0604 | 196.0 | 452.0 | 52478 |
+| conversion | ss_cold | 125 | 3.0 | klu | agrees | 0.577499 | 0.5774698 | +0.000 | -0.0000 | 258.9 | 549.3 | 75374 |
+| steering | ff_hot | - | - | header | reference | precise error 0.6594 C at 125 C |  |  |  |  |  |  |
+| steering | ff_hot | - | - | klu_1e-3 | differs | precise error 0.6945 C at 125 C |  |  | 0.0574 largest difference |  |  |  |
+| steering | ff_hot | - | - | reltol_1e-3 | agrees | precise error 0.7089 C at 125 C |  |  | 0.0495 largest difference |  |  |  |
+| steering | ff_hot | - | - | klu_3e-4 | stopped | stopped on its time step |  |  |  |  |  |  |
+| steering | ff_hot | - | - | reltol_3e-4 | agrees | precise error 0.6108 C at 125 C |  |  | 0.0486 largest difference |  |  |  |
+| steering | ff_hot | - | - | klu | stopped | stopped on its time step |  |  |  |  |  |  |
+| conversion | ff_hot | -40 | 3.6 | header | reference | 0.372238 | 0.3725051 |  |  | 486.6 | 799.4 | 75343 |
+| conversion | ff_hot | -40 | 3.6 | klu_1e-3 | differs | 0.372299 | 0.3724018 | +0.123 | -0.0745 | 193.7 | 411.7 | 51331 |
+| conversion | ff_hot | -40 | 3.6 | klu | stopped | stopped on its time step |  |  |  |  |  |  |
+| conversion | ff_hot | -40 | 3.6 | klu_gmin | agrees | 0.372253 | 0.3725050 | +0.031 | -0.0000 | 239.7 | 240.3 | 75297 |
+| conversion | ff_hot | 27 | 3.6 | header | reference | 0.462967 | 0.4630795 |  |  | 288.3 | 591.3 | 70937 |
+| conversion | ff_hot | 27 | 3.6 | klu_1e-3 | stopped | stopped on its time step |  |  |  |  |  |  |
+| conversion | ff_hot | 27 | 3.6 | klu | agrees | 0.462967 | 0.4630788 | +0.000 | -0.0005 | 256.1 | 547.9 | 71019 |
+| conversion | ff_hot | 125 | 3.6 | header | reference | 0.586960 | 0.5869360 |  |  | 289.5 | 593.2 | 70802 |
+| conversion | ff_hot | 125 | 3.6 | klu_1e-3 | stopped | stopped on its time step |  |  |  |  |  |  |
+| conversion | ff_hot | 125 | 3.6 | klu | differs | 0.586823 | 0.5869222 | -0.386 | -0.0114 | 253.9 | 546.6 | 70926 |
+| supply | tt | 27 | 3.3 | header | reference | VDDA 25.329 uA |  |  |  | 130.59 | 130.356 | 31432 |
+| supply | tt | 27 | 3.3 | klu | agrees | VDDA 25.329 uA |  |  | +0.000 % | 103.65 | 103.581 | 31432 |
