@@ -295,9 +295,11 @@ current figures of every row are.
      - The listed levers fall short of 8 times the yardstick before fallbacks.
      - make tolerance showed that reltol 1e-3 moves most readings by 0.012 to 0.079 C, so the
        conversions take KLU at reltol 1e-4 (about 0.88 times the header's CPU) at most points and
-       reltol 1e-3 only at tt 27 and 85 C. The ratio that CI reached is in the README, and the
-       cpu_budget row of signoff/pending keeps it while it is over 8.
-     - CI run beside the yardstick; signoff/pending
+       reltol 1e-3 only at tt 27 and 85 C, the −40 C conversions at ss_cold and ff_hot take KLU
+       with gmin 1e-13 at about half the CPU, and the supply points and the supply bench are
+       cheaper. The CI run of 97244f0 took 159.8 CPU minutes against a yardstick of 20.10 just
+       before it, 7.95 times, with little margin for the queued orders.
+     - CI run of 97244f0 beside the yardstick; README CPU table
    * - K7
      - serious
      - The yardstick's load was not defined.

@@ -57,10 +57,11 @@ proc cpu::bench_of {folder} {
     return "other"
 }
 
-# Corner of a run folder under spec/BENCH/, or "" where the folder names none
+# Corner of a run folder under spec/BENCH/, or "" where the folder names none. Mismatch samples
+# count with their corner.
 proc cpu::corner_of {folder} {
     if {[regexp {build/signoff/[^/]+/(?:spec|faults?/[^/]+/spec)/[^/]+/([^/]+)} $folder -> corner]} {
-        return $corner
+        return [regsub {_sample_\d+$} $corner ""]
     }
     return ""
 }

@@ -35,3 +35,4 @@ near cpu_corner_none {dict get $corners "makotherm_core lvs"} 0.2 1e-9
 near cpu_corner_total_same {dict get [cpu::table [sample_lines $cases/cpu_samples_corners.txt]] "makotherm conv_fast"} 3.5 1e-9
 same cpu_corner_of_plain {cpu::corner_of /x/build/signoff/makotherm/spec/loop_pm/ss_cold_temp_-40} ss_cold_temp_-40
 same cpu_corner_of_none {cpu::corner_of /tmp/elsewhere} ""
+same cpu_corner_of_sample {cpu::corner_of /x/build/signoff/makotherm/spec/ota_offset/tt_temp_125_sample_12} tt_temp_125

@@ -53,13 +53,12 @@ and `make layout-png` renders the picture.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit 0a289ed, started
-2026-12-23 at 00:35 UTC on 8 cores, with an empty HOME. It ended SIGNOFF FAIL for makotherm, on
-precise_inaccuracy_ss_cold alone, which e13aa2c lists in signoff/pending with the reason, and
-SIGNOFF PASS for makotherm_core, and the own tests ended
-"354 passed, 0 failed". A second run on a fresh clone of e13aa2c, started 01:52 UTC, gave the same
-figures, ended SIGNOFF OPEN for makotherm and exited 0 in 56.6 minutes of wall time and 321.9 CPU
-minutes (user 319.6, system 2.3). Transistor figures are schematic runs of the transistor netlists with
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 97244f0, started
+2026-12-23 at 08:55 UTC on 8 cores with an empty HOME and CI=true, just after the yardstick (see
+CPU time). It exited 0 with SIGNOFF OPEN for makotherm (every one of its 33 rows met, the two
+start-up faults listed in signoff/pending), SIGNOFF PASS for makotherm_core, and the own tests
+ended "464 passed, 0 failed". Later commits change documents, signoff/pending and the CPU
+sampler's table only. Transistor figures are schematic runs of the transistor netlists with
 estimated wire loads, with the drawn PTAT core extracted (capacitance only) in every bench that
 holds it. ratio_error of makotherm_core is on the extracted core with the rest of the loops as
 schematics. Model figures are the real-number model with parameters from block runs at the same
@@ -67,25 +66,25 @@ corner and mismatch sample.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| precise_inaccuracy (model, 27 C offset trim, 3 sigma of 30 samples) | at most 2.5 C | 1.169 C | tt | met |
-| precise_inaccuracy_ss_cold, _ff_hot (project rows, same at the slow and fast corners) | at most 2.5 C | 2.514 / 1.668 C | ss_cold / ff_hot | unmet (signoff/pending) / met |
-| precise_nominal (project row, model without mismatch) | at most 2.5 C | 0.136, 1.120, 0.709 C | tt, ss_cold, ff_hot | met |
-| precise_inaccuracy_1c (stretch, model, 27 C trim of the PTAT gain) | at most 1.0 C | 1.121 C | tt | missed (stretch, gates nothing) |
+| precise_inaccuracy (model, 27 C offset trim, 3 sigma of 30 samples) | at most 2.5 C | 1.116 C | tt | met |
+| precise_inaccuracy_ss_cold, _ff_hot (project rows, same at the slow and fast corners) | at most 2.5 C | 2.440 / 1.694 C | ss_cold / ff_hot | met |
+| precise_nominal (project row, model without mismatch) | at most 2.5 C | 0.134, 1.051, 0.611 C | tt, ss_cold, ff_hot | met |
+| precise_inaccuracy_1c (stretch, model, 27 C trim of the PTAT gain) | at most 1.0 C | 1.072 C | tt | missed (stretch, gates nothing) |
 | precise_resolution (stretch, model, estimate from .noise) | at most 0.03 C | 0.0264 C | ff_hot | met |
-| model_agreement_cold, _room, _hot (model's fast-mode mu against the transistors') | within ±0.3 % | −0.148 % | ff_hot, −40 C | met |
-| model_trim_cold, _hot (project rows: model's corrected, trimmed reading minus the transistors') | within ±0.3 C | +0.146 C | tt, 125 C | met |
+| model_agreement_cold, _room, _hot (model's fast-mode mu against the transistors') | within ±0.3 % | −0.152 % | ff_hot, −40 C | met |
+| model_trim_cold, _hot (project rows: model's corrected, trimmed reading minus the transistors') | within ±0.3 C | +0.072 C | tt, 125 C | met |
 | fast_reading_cold (trimmed at own 27 C) | within ±3 C | 0.630 C | ss_cold, −40 C | met |
 | fast_reading_hot (trimmed at own 27 C) | within ±3 C | −1.062 C | ss_cold, 125 C | met |
-| fit_cold, _room, _hot (project rows: corrected, untrimmed reading at tt) | within ±0.3 C | +0.021, 0.000, −0.024 C | tt | met |
+| fit_cold, _room, _hot (project rows: corrected, untrimmed reading at tt) | within ±0.3 C | +0.021, +0.002, −0.024 C | tt | met |
 | ratio_error (3:1 ratio after DEM, 3 sigma, 30 samples, extracted core) | within ±0.15 % | 0.024 % | tt, 27 C | met |
 | ota_offset (residual after swap, 3 sigma, 30 samples) | within ±60 uV | 5.74 uV | tt, 125 C | met |
 | pm_ptat (worst of the four DEM states) | at least 55° | 66.3° | ff_hot, −40 C | met |
 | pm_vbe (worst of the four DEM states) | at least 55° | 79.4° | ff_hot, 125 C | met |
 | startup (to 1 % after a 10 us ramp) | at most 50 us | 2.52 us | ss_cold, 125 C | met |
-| supply_current (VDDA 25.42 + VDDD front end 0.02 + routed logic 25.55) | at most 60 uA | 50.99 uA | tt | met |
+| supply_current (VDDA 25.33 + VDDD front end 0.02 + routed logic 25.58, from the first counted state) | at most 60 uA | 50.92 uA | tt | met |
 | function_tt_cold, _room, _hot (untrimmed, counted) | within ±5 C | −0.160, −0.033, 0.037 C | tt | met |
 | conversion_time_cold, _room, _hot | 40 to 100 us | 60.2 to 71.9 us | all corners | met |
-| supply_trim_low, _high (project rows: trim at 3.3 V, read at 3.0/3.6 V) | within ±2.5 C | −0.979 / +0.688 C | tt, 27 C | met |
+| supply_trim_low, _high (project rows: trim at 3.3 V, read at 3.0/3.6 V, inside conv_fast) | within ±2.5 C | −0.979 / +0.688 C | tt, 27 C | met |
 | logic_bench, logic_reset (logic_tb in Icarus around the model) | 0 | 0 errors, 0 unknown bits | | met |
 | flow_violations, flow_setup, flow_hold (routed mt_ctrl, 5 % derate) | 0, at least 0 | 0, 38.19 ns, 0.108 ns | slow / fast Liberty | met |
 | faults model_ra_one_bar, logic_stale_mode | caught | caught by precise_nominal and logic_bench | | met |
@@ -97,28 +96,34 @@ and mu_corr the same conversion corrected for the charge left on C, which the fi
 project rows fit_* and model_trim_* use. The model's figures come from its own block runs at the
 same corner, without self-heating at −40 C as the transistor conversion there.
 
-| corner | T (C) | mu | mu_corr | model mu_corr | untrimmed error, corrected (C) | trimmed error, counted (C) | trimmed error, corrected (C) | t_conv (us) |
-|---|---|---|---|---|---|---|---|---|
-| tt | −40 | 0.368881 | 0.369132 | 0.368791 | +0.021 | −0.126 | +0.021 | 69.35 |
-| tt | 27 | 0.459320 | 0.459364 | 0.458988 | 0.000 | (trim point) | (trim point) | 64.55 |
-| tt | 125 | 0.582794 | 0.582720 | 0.582548 | −0.024 | +0.070 | −0.024 | 65.25 |
-| ss_cold | −40 | 0.365448 | 0.365476 | 0.365485 | −2.609 | +0.630 | +0.701 | 71.90 |
-| ss_cold | 27 | 0.455093 | 0.455026 | 0.454957 | −3.310 | (trim point) | (trim point) | 67.55 |
-| ss_cold | 125 | 0.577499 | 0.577470 | 0.577317 | −4.345 | −1.062 | −1.035 | 67.65 |
-| ff_hot | −40 | 0.372238 | 0.372505 | 0.372102 | +2.454 | −0.496 | −0.390 | 65.65 |
-| ff_hot | 27 | 0.462967 | 0.463080 | 0.462645 | +2.843 | (trim point) | (trim point) | 60.60 |
-| ff_hot | 125 | 0.586960 | 0.586936 | 0.586632 | +3.455 | +0.717 | +0.612 | 60.20 |
+| corner | T (C) | setting | mu | mu_corr | model mu_corr | untrimmed error, corrected (C) | trimmed error, counted (C) | trimmed error, corrected (C) | t_conv (us) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | −40 | klu | 0.368881 | 0.369132 | 0.368753 | +0.021 | −0.126 | +0.019 | 69.35 |
+| tt | 27 | klu_1e-3 | 0.459320 | 0.459366 | 0.459014 | +0.002 | (trim point) | (trim point) | 64.55 |
+| tt | 125 | klu | 0.582794 | 0.582720 | 0.582482 | −0.024 | +0.070 | −0.026 | 65.25 |
+| tt | 27, 3.0 V | klu | 0.458038 | 0.458021 | | −1.026 | −0.979 | −1.028 | 59.05 |
+| tt | 27, 3.6 V | klu | 0.460220 | 0.460262 | | +0.686 | +0.688 | +0.685 | 69.10 |
+| ss_cold | −40 | klu_gmin | 0.365448 | 0.365476 | 0.365297 | −2.610 | +0.630 | +0.701 | 71.90 |
+| ss_cold | 27 | reltol_5e-5 | 0.455093 | 0.455026 | 0.454872 | −3.310 | (trim point) | (trim point) | 67.55 |
+| ss_cold | 125 | klu | 0.577499 | 0.577470 | 0.577300 | −4.345 | −1.062 | −1.035 | 67.65 |
+| ff_hot | −40 | klu_gmin | 0.372253 | 0.372505 | 0.372075 | +2.454 | −0.485 | −0.389 | 65.65 |
+| ff_hot | 27 | klu | 0.462967 | 0.463079 | 0.462666 | +2.843 | (trim point) | (trim point) | 60.60 |
+| ff_hot | 125 | header | 0.586960 | 0.586936 | 0.586573 | +3.455 | +0.717 | +0.612 | 60.20 |
 
-The ss_cold conversion at 27 C stopped on its time step at reltol 1e-4 and was run again at
-5e-5, as conv_fast does for that fault (doc/failures.md). The −40 C conversions run both junctions
+The setting column names the simulator setting that produced the conversion (Simulator settings
+below). The ss_cold conversion at 27 C stopped on its time step at the header's setting and was
+run again at reltol 5e-5, as every run that stops is. The −40 C conversions run both junctions
 without self-heating (selft = 0), because the kit's thermal network stalled a cold conversion. The
-two junctions differ by about 16 mK, about 0.1 C after the trim.
+two junctions differ by about 16 mK, about 0.1 C after the trim. The supply points are trimmed on
+the 27 C, 3.3 V conversion of the same run.
 
 Precise mode is judged on the model. The offset trim leaves each corner's junction Is as a slope
 over temperature: hbt_bcs raises Is by 1.26 times and hbt_wcs lowers it to 0.74 times, which moves
 VBE in proportion to absolute temperature. With the constants fitted at tt, the part without
-mismatch keeps 0.71 C at ff_hot and 1.12 C at ss_cold, and junction and copy mismatch take ss_cold
-to 2.51 C. The budget by source is in doc/datasheet.md.
+mismatch keeps 0.61 C at ff_hot and 1.05 C at ss_cold, and junction and copy mismatch take ss_cold
+to 2.44 C, 0.06 C inside the limit. That figure was 2.51 C while the model's steering runs ran at
+reltol 1e-3, which make tolerance showed to be too coarse (doc/failures.md), so the margin comes
+from a finer simulation of the same circuit. The budget by source is in doc/datasheet.md.
 
 ## Simulator settings
 
@@ -141,35 +146,46 @@ to any cell reruns `make tolerance`, as it reruns `make fit`.
 
 ## CPU time
 
-The same CI run took 58.2 minutes of wall time on 8 cores and 334.4 CPU minutes (user 332.0,
-system 2.4, from `time` around `.ci/run`), against a budget of 180 CPU minutes. That is over the
-budget, and signoff/pending lists it. This machine ran the same benches about 1.5 times slower than
-the machine of the CI run of 901424b (137.5 CPU minutes) even when idle, and about 2.2 times slower
-under CI's load, so most of the rise is the machine. What the changes added, measured side by side
-on this machine, is about 1.76 times for model_precise, whose steering runs now hold the whole
-loops, about 2.3 times for ratio, 1.17 times for loop_pm, and one pair of block runs a corner for
-conv_fast. Each bench's share was sampled from /proc every 2 s during the run by
-`tclsh scripts/cpu_table.tcl sample`, and summed by `tclsh scripts/cpu_table.tcl table`. The last
-row is the rest of the total (build, layout, DRC, LVS, extraction, logic_tb, its fault, signoff and
-own tests).
+CI must land on a 2-core machine within 120 minutes, so the whole of `.ci/run` is budgeted at 8
+times a yardstick measured on the same machine: the CPU time of `signoff sim
+signoff/makotherm.toml conv_fast --corner tt` on a fresh clone of cb7f841 built with `make rtl
+layout`, run alone on the idle machine just before CI (`make yardstick`).
+
+| measure | figure |
+|---|---|
+| yardstick, 2026-12-23 08:45 UTC, 8 cores, load average 1.02 before and 1.04 after | 20.10 CPU minutes (user 1197.7 s, system 8.1 s), 9.3 minutes of wall time |
+| CI run of 97244f0, started 08:55 UTC, 8 cores (`time` around `.ci/run`) | 159.8 CPU minutes (user 9484.0 s, system 104.8 s), 26.7 minutes of wall time |
+| ratio | 7.95 times the yardstick, against 8 |
+| load factor: CI's own conv_fast at tt against the yardstick | 23.03 against 20.10 CPU minutes, 1.15 (CI's bench now holds five conversions at cheaper settings, the yardstick's three at the header's) |
+
+Each bench's share was sampled from /proc every 2 s during the run by
+`tclsh scripts/cpu_table.tcl sample` and summed by `tclsh scripts/cpu_table.tcl table`. The last
+row is the rest of the total (build, flow, layout, DRC, LVS, extraction, logic_tb, its fault,
+signoff itself and the own tests).
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| conv_fast | 9 conversions (3 corners at −40, 27 and 125 C, one run again at reltol 5e-5) and the model's block runs | 117.75 |
-| model_precise | 93 runs: 30 mismatch samples and the part without mismatch at each corner | 78.30 |
-| supply | 1 conversion and 406 ns of the routed logic as transistors | 38.80 |
-| conv_supply | 3 conversions (3.0, 3.3 and 3.6 V, tt) | 32.76 |
-| ota_offset | 90 samples (30 at −40, 27 and 125 C, tt) | 13.62 |
-| loop_pm | 9 runs of 4 DEM states each | 6.57 |
-| ratio (makotherm) | 30 samples | 5.93 |
-| ratio (makotherm_core, extracted) | 30 samples | 4.38 |
-| startup | 6 runs of 80 us | 4.07 |
-| fault startup_cut | 6 runs of 80 us | 2.65 |
-| fault model_ra_one_bar | the part without mismatch at each corner | 1.76 |
-| model_noise | .noise at 3 corners | 1.26 |
-| fault startup_wrong_side (own test, clean and patched copy) | 2 runs of 80 us | 1.07 |
-| flow, build, layout, DRC, LVS, extraction, logic_tb, its fault, signoff and own tests | | 25.48 |
-| total | | 334.4 |
+| conv_fast | 11 conversions (5 at tt, with the supply points, and 3 at each other corner, ss_cold 27 C after a stop) and the model's block runs | 55.94 (tt 23.03, ss_cold 17.68, ff_hot 15.23) |
+| model_precise | 93 runs: 30 mismatch samples and the part without mismatch at each corner (two samples fell back from reltol 3e-4) | 41.13 |
+| supply | 1 counted state of the whole circuit and 3 windows of the routed logic as transistors | 23.48 |
+| ota_offset | 90 samples (30 at −40, 27 and 125 C, tt) | 8.39 |
+| loop_pm | 9 runs of 4 DEM states each | 3.50 |
+| ratio (makotherm) | 30 samples | 3.24 |
+| ratio (makotherm_core, extracted) | 30 samples | 2.64 |
+| startup | 6 runs of 80 us | 1.91 |
+| fault startup_cut | 6 runs of 80 us | 1.75 |
+| fault model_ra_one_bar | the part without mismatch at each corner | 1.23 |
+| model_noise | .noise at 3 corners | 0.76 |
+| fault startup_wrong_side (own test, clean and patched copy) | 2 runs of 80 us | 0.71 |
+| flow, build, layout, DRC, LVS, extraction, logic_tb, its fault, signoff and own tests | | 15.13 |
+| total | | 159.8 |
+
+The savings were measured side by side before they were kept. In make tolerance (doc/failures.md)
+KLU at reltol 1e-4 took about 0.88 times the CPU of the header's setting at 27 and 125 C and about
+0.5 times at −40 C with gmin 1e-13, and reltol 1e-3 with KLU about 0.67 times. The supply bench went
+from 22.5 to 20.7 CPU minutes, and from 17 to 9.4 minutes of wall time, run alone on the same
+machine. The steering runs at reltol 3e-4 cost about 20.5 CPU s against 17 at 1e-3, and that was
+kept because 1e-3 read wrong. conv_supply is gone, since its 3.3 V conversion repeated conv_fast's.
 
 ## Conversion
 

@@ -51,9 +51,9 @@ four-state cycle. A fast conversion is one DEM cycle (about 64 us) and a precise
 
 ## Electrical characteristics
 
-Every figure below comes from one CI run, `.ci/run` on a fresh clone of commit 0a289ed, started
-2026-12-23 at 00:35 UTC on 8 cores with an empty HOME (SIGNOFF PASS for makotherm_core; SIGNOFF
-FAIL for makotherm on precise_inaccuracy_ss_cold alone, which signoff/pending now lists). The source column says what was simulated: the real-number model, the schematic
+Every figure below comes from one CI run, `.ci/run` on a fresh clone of commit 97244f0, started
+2026-12-23 at 08:55 UTC on 8 cores with an empty HOME (SIGNOFF OPEN for makotherm with every row
+met, SIGNOFF PASS for makotherm_core). The source column says what was simulated: the real-number model, the schematic
 (transistor netlists with estimated wire loads and the drawn PTAT core extracted), the extracted
 core alone, or the routed logic.
 
@@ -62,14 +62,14 @@ core alone, or the routed logic.
 | VDDA | | 3.0 | 3.3 | 3.6 | V | design range, run at ss_cold and ff_hot |
 | VDDD | | 1.08 | 1.2 | 1.32 | V | design range, run at ss_cold and ff_hot |
 | temperature range | | −40 | | 125 | C | |
-| supply current, VDDA + VDDD | 3.3 V, 1.2 V, 27 C, tt | | 50.99 | | uA | schematic with the routed logic as transistors |
-| of which VDDA | 3.3 V, 27 C, tt | | 25.42 | | uA | schematic |
-| of which logic on VDDD | 1.2 V, 27 C, tt | | 25.55 | | uA | routed logic as transistors (18.55 counting, 7.00 dividing) |
-| precise-mode inaccuracy, offset trim at 27 C, 3 sigma over 30 mismatch samples | tt | | | 1.17 | C | model |
-| | ss_cold | | | 2.51 | C | model, over the specification's 2.5 C (see below) |
-| | ff_hot | | | 1.67 | C | model |
-| precise-mode inaccuracy, part without mismatch, offset trim at 27 C | tt, ss_cold, ff_hot | | | 0.14, 1.12, 0.71 | C | model |
-| precise-mode inaccuracy, trim of the PTAT gain at 27 C, 3 sigma | tt | | | 1.12 | C | model |
+| supply current, VDDA + VDDD | 3.3 V, 1.2 V, 27 C, tt | | 50.92 | | uA | schematic with the routed logic as transistors |
+| of which VDDA | 3.3 V, 27 C, tt | | 25.33 | | uA | schematic, over the first counted DEM state (25.42 over a whole cycle) |
+| of which logic on VDDD | 1.2 V, 27 C, tt | | 25.58 | | uA | routed logic as transistors (18.59 counting, 6.98 dividing) |
+| precise-mode inaccuracy, offset trim at 27 C, 3 sigma over 30 mismatch samples | tt | | | 1.12 | C | model |
+| | ss_cold | | | 2.44 | C | model (see below) |
+| | ff_hot | | | 1.69 | C | model |
+| precise-mode inaccuracy, part without mismatch, offset trim at 27 C | tt, ss_cold, ff_hot | | | 0.13, 1.05, 0.61 | C | model |
+| precise-mode inaccuracy, trim of the PTAT gain at 27 C, 3 sigma | tt | | | 1.07 | C | model |
 | fast-mode reading error, trimmed at each corner's own 27 C conversion | −40 and 125 C, every corner | −1.06 | | 0.72 | C | schematic |
 | fast-mode reading error, untrimmed, nominal conversion | −40, 27, 125 C, tt | −0.16 | | 0.04 | C | schematic |
 | the same, corrected for the charge left on C | −40, 27, 125 C, tt | −0.02 | | 0.02 | C | schematic |
@@ -84,12 +84,12 @@ core alone, or the routed logic.
 | logic setup slack at 20 MHz, 5 % derate | slow Liberty (1.08 V, 125 C) | 38.19 | | | ns | routed logic, OpenROAD |
 | logic hold slack, 5 % derate | fast Liberty (1.32 V, −40 C) | 0.108 | | | ns | routed logic, OpenROAD |
 
-The precise-mode figure at ss_cold misses 2.5 C. The corners' bipolar models move the junctions'
-saturation current (1.26 times at ff_hot, 0.74 times at ss_cold), which moves VBE in proportion to
-absolute temperature. A one-point offset trim cannot remove that, so with the conversion constants
-fitted at tt the part without mismatch keeps 1.12 C at ss_cold and 0.71 C at ff_hot, and mismatch
-adds the rest. The specification's own row, which samples mismatch at the typical corner, is met
-(1.17 C).
+The precise-mode figure at ss_cold lies 0.06 C inside 2.5 C. The corners' bipolar models move the
+junctions' saturation current (1.26 times at ff_hot, 0.74 times at ss_cold), which moves VBE in
+proportion to absolute temperature. A one-point offset trim cannot remove that, so with the
+conversion constants fitted at tt the part without mismatch keeps 1.05 C at ss_cold and 0.61 C at
+ff_hot, and mismatch adds the rest. The specification's own row, which samples mismatch at the
+typical corner, is met with 1.12 C.
 
 Figures of the blocks inside, from the same run:
 
@@ -100,14 +100,16 @@ Figures of the blocks inside, from the same run:
 | phase margin of the PTAT loop | every corner, −40 to 125 C | 66.3 | degrees | schematic |
 | phase margin of the VBE-to-current loop | every corner, −40 to 125 C | 79.4 | degrees | schematic |
 | model against transistors, fast-mode mu | every corner, −40, 27, 125 C | −0.15 | % | model and schematic |
-| model against transistors, corrected reading after each one's own 27 C trim | every corner, −40 and 125 C | 0.15 | C | model and schematic |
+| model against transistors, corrected reading after each one's own 27 C trim | every corner, −40 and 125 C | 0.07 | C | model and schematic |
 
 ## Precise-mode error by source
 
 `make budget` runs model_precise at tt with mismatch in one group of devices at a time, 10 samples
 a group, and gives the spread of the untrimmed error at 27 C and of the errors after the 27 C
 offset trim at 125 and −40 C. The table below is from the run on the files of commit 0a289ed,
-2026-12-22 at 23:35 UTC (model, with parameters from block runs at each sample).
+2026-12-22 at 23:35 UTC (model, with parameters from block runs at each sample). Its steering
+runs were then at reltol 1e-3, which moved the nominal precise error by up to 0.11 C against
+reltol 1e-4, so each σ may be off by a few hundredths of a degree; it has not been run again.
 
 | group | devices | σ untrimmed, 27 C (C) | σ trimmed, 125 C (C) | σ trimmed, −40 C (C) |
 |---|---|---|---|---|
