@@ -63,12 +63,6 @@ proc run_ngspice::figure {folder name} {
     return $value
 }
 
-# Whether the run in folder stopped on its time step, the one fault that a tighter tolerance may
-# mend. A missing log is an error.
-proc run_ngspice::stopped_on_time_step {folder} {
-    return [expr {[run_ngspice::stop_cause $folder] eq "time step"}]
-}
-
 # Why a run stopped early in a way that another simulator setting may mend: "time step", "time
 # reversal" (the Icarus shim behind ngspice), or "" for any other run. A missing log is an error.
 proc run_ngspice::stop_cause {folder} {

@@ -25,22 +25,6 @@ same ngspice_reversal_after_stop_fails {regexp {time reversal} [log_fault $cases
 same ngspice_error_line_fails {regexp {unknown subckt} [log_fault $cases/ngspice_error_line.log]} 1
 same ngspice_listed_measure_may_fail {log_fault_allowing $cases/ngspice_measure_failed.log {t_high t_low}} ""
 same ngspice_unlisted_measure_fails {regexp {measure\s+t_high} [log_fault $cases/ngspice_measure_failed.log]} 1
-set time_step_run [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] mt_time_step_[pid]]
-file mkdir $time_step_run
-same ngspice_stopped_on_time_step {
-    file copy -force $cases/ngspice_timestep.log [file join $time_step_run ngspice.log]
-    run_ngspice::stopped_on_time_step $time_step_run
-} 1
-same ngspice_nonconvergence_is_no_time_step {
-    file copy -force $cases/ngspice_nonconvergence.log [file join $time_step_run ngspice.log]
-    run_ngspice::stopped_on_time_step $time_step_run
-} 0
-same ngspice_clean_is_no_time_step {
-    file copy -force $cases/ngspice_clean.log [file join $time_step_run ngspice.log]
-    run_ngspice::stopped_on_time_step $time_step_run
-} 0
-file delete -force $time_step_run
-fails ngspice_time_step_log_missing {run_ngspice::stopped_on_time_step [file join $cases no_such_run]} {couldn't open}
 fails ngspice_log_missing {run_ngspice::finish [list /nonexistent [open |true r]]} {couldn't open}
 
 # FIGURES FROM A LOG
