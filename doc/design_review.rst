@@ -10,10 +10,11 @@ layout and model, which ran nothing. F1 and F10 come from a review of the first 
 ran a clean clone's CI and the model with mismatch in one group of devices at a time, and P1 and P3
 from a review of the plan for accuracy, which ran nothing. K1 to K11 come from a review of the
 corrected readings and the cost of proof, which ran a clean clone's CI of cb7f841 and 39
-conversions at other simulator settings. Figures of R2 to R8, R10 to R12 and C1 come from schematic
-runs of the first cut (the full `make test` run of 2026-12-21 at 23:10). Those of R1, R9, C2, C3,
-V2, V5, V7, S3 and S4 come from the CI run of commit 901424b that the README names, where the
-current figures of every row are.
+conversions at other simulator settings. G1 comes from an Icarus sweep of CLK gaps outside the
+project's benches. Figures of R2 to R8, R10 to R12 and C1 come from schematic runs of the first cut
+(the full `make test` run of 2026-12-21 at 23:10). Those of R1, R9, C2, C3, V2, V5, V7, S3 and S4
+come from the CI run of commit 901424b that the README names, where the current figures of every
+row are.
 
 .. list-table::
    :header-rows: 1
@@ -336,4 +337,10 @@ current figures of every row are.
        conversions at ss_cold and ff_hot. The digital clock is not taken, because it still prints
        time reversals.
      - make tolerance; conv_fast at every corner
+   * - G1
+     - serious
+     - A CLK gap in a state's last charge or discharge shortens N_c or N_d unseen by R9; VALID reads
+       up to 8.8 C off.
+     - None; CLK must run without a gap during a conversion.
+     - Icarus gap sweep, not in CI
 

@@ -216,7 +216,7 @@ against the same ratio formed from the counts that the logic reports.
 
 ## Use in a system
 
-- CLK (20 MHz) must run during a conversion.
+- CLK (20 MHz) must run without a gap during a conversion.
 - RST_N must be released only after VDDA and VDDD are both valid and the PTAT loop has started.
   The start-up bench shows the loop within 2.6 us of the end of a 10 us supply ramp at every corner,
   and a release 50 us after the supplies are valid covers the specification's start-up limit.

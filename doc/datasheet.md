@@ -41,7 +41,7 @@ four-state cycle. A fast conversion is one DEM cycle (about 64 us) and a precise
 | VDDA | supply | 3.0 to 3.6 V | analog supply |
 | VDDD | supply | 1.08 to 1.32 V | logic and the low side of the level shifters |
 | VSS | supply | 0 V | common ground |
-| CLK | input | VDDD | 20 MHz counting clock, which must run during a conversion |
+| CLK | input | VDDD | 20 MHz counting clock, which must run without a gap during a conversion |
 | RST_N | input | VDDD | reset, asserted low asynchronously and released synchronously |
 | MODE | input | VDDD | 0 fast (one DEM cycle), 1 precise (sixteen), sampled where a conversion starts |
 | PM | output | VDDD | period-modulated output, high while vc charges |
@@ -163,9 +163,9 @@ and FAULT falls at the charge start that opens the next counted conversion.
   reset state, so none flips when VDDD becomes valid. Other supply sequences were not simulated.
 - RST_N must be held low until both supplies are valid and must be released at least 50 us after
   that, which covers the start-up of the PTAT loop at every corner.
-- CLK must run at 20 MHz whenever a conversion is wanted. A gap in CLK gives no wrong reading with
-  VALID. The logic bench stops CLK for 2 us in a counted state, and every VALID after the gap
-  reads correctly.
+- CLK must run at 20 MHz whenever a conversion is wanted. CLK must run without a gap from the
+  charge start that opens a conversion until its VALID. A gap in CLK during a conversion can give a
+  wrong reading with VALID high and FAULT low.
 - MU is held until the next VALID. Read it on VALID, or at any time after one.
 - The conversion constants (a, b, c2, mu0) are in scripts/conversion_constants.txt. The trim is one
   offset at 27 C per part.

@@ -53,6 +53,20 @@ the tree. Figures are from schematic runs at the typical corner unless the entry
   reported X while every bit was known. The outputs are copied into a variable first.
 - **Stray pm_rise in the count log.** pm goes from X to 1 during reset, which logged a charge start
   at the first clock. The wrapper logs pm edges only after the internal reset is released.
+- **A gap in CLK read wrong with VALID.** The datasheet said that a gap in CLK gives no wrong
+  reading with VALID, on the strength of logic_tb's one 2 us gap in the second counted state. A
+  sweep outside the project's benches ran mt_ctrl in Icarus in fast mode around a behavioural front
+  end with a typical part's integrator currents at 27 C, with vc running on while CLK stood still,
+  and held CLK low for 1 us or 2 us from each 100 ns step between 30 and 80 us. 39 of the 500
+  positions for 1 us and 23 of the 500 for 2 us gave VALID with FAULT low more than 1 C from the
+  reading without a gap, at worst -6.7 C (1 us) and -8.8 C (2 us). Cause: a gap in the last charge
+  or discharge of a counted state (for one, a gap from 75 to 375 ns before the charge start that
+  closes the state) takes ticks from that phase, so N_c or N_d comes out short. The phase after it
+  is the first charge of a new state, which the jump check does not compare, and no phase runs over
+  64 ticks. Fix: the specification asks for no tolerance of clock gaps, so the logic stays as it is,
+  and the datasheet and the README require CLK to run without a gap from the charge start that opens
+  a conversion until its VALID. The sweep is not among the project's benches, and its figures were
+  not rerun in this tree.
 
 ## Whole circuit and its benches
 
